@@ -1,0 +1,53 @@
+powered-down supply current at codes 0 and 7, Vtune 1.0 V
+.include ../ip/vco.spice
+.include mixer_load.spice
+
+.param bit0=0 bit1=0 bit2=0
+
+* SUPPLIES
+* The reference diode runs from its own supply, so the VDD source carries
+* the macro and the mirror output that feeds IBIAS, which stops when the
+* macro opens its diode branch.
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref nref 0 50u
+XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* CONTROL PINS
+Vdis disable 0 0
+Ren1 disable en_bias 1k
+Ren2 disable en_core 1k
+Ren3 disable en_buf 1k
+Rfast disable bias_fast 1k
+Vb0 code0 0 {bit0*vdd}
+Vb1 code1 0 {bit1*vdd}
+Vb2 code2 0 {bit2*vdd}
+Rb0 code0 b0 1k
+Rb1 code1 b1 1k
+Rb2 code2 b2 1k
+Vtune tune 0 1.0
+Rtune tune vtune 1k
+
+* MACRO AND LOAD
+Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
+Xload outp outn 0 mixer_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdd)
+foreach code 0 7
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  tran 100p 200n 0 1n
+  let idd = -i(vdd)
+  set name = powerdown_c{$code}.txt
+  wrdata $name idd
+end
+.endc

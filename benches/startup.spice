@@ -1,0 +1,79 @@
+start-up margin at the tank's resonance, every band code at both Vtune ends
+.include ../ip/vco.spice
+.include mixer_load.spice
+
+.param bit0=0 bit1=0 bit2=0 vtune_mv=200
+.param vtune={vtune_mv/1000}
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref nref 0 50u
+XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Ven enable 0 {vdd}
+Rbias enable en_bias 1k
+Ron enable en_on 1k
+Rbuf enable en_buf 1k
+Voff disable 0 0
+Roff disable en_off 1k
+Rfast disable bias_fast 1k
+Xbias ibias tailbias bufbias voff en_bias bias_fast vdd 0 bias
+Vb0 code0 0 {bit0*vdd}
+Vb1 code1 0 {bit1*vdd}
+Vb2 code2 0 {bit2*vdd}
+Rb0 code0 b0 1k
+Rb1 code1 b1 1k
+Rb2 code2 b2 1k
+Vtune tune 0 {vtune}
+Rtune tune vtune 1k
+
+* DIFFERENTIAL DRIVE
+* Each block sits at the tank's common mode (VDD) with half a volt of AC
+* on each pin in opposite phase, so its differential admittance is the
+* current into its A pin.
+Vlinea vdd la dc 0 ac 0.5 180
+Vlineb vdd lb dc 0 ac 0.5
+Vbufa vdd ba dc 0 ac 0.5 180
+Vbufb vdd bb dc 0 ac 0.5
+Vona vdd ona dc 0 ac 0.5 180
+Vonb vdd onb dc 0 ac 0.5
+Voffa vdd offa dc 0 ac 0.5 180
+Voffb vdd offb dc 0 ac 0.5
+
+* BLOCKS
+Xline la lb vdd 0 tank_line
+Xbuf ba bb outp outn bufbias en_buf vdd 0 buffer
+Xload outp outn 0 mixer_load
+Xcoreon ona onb vtune b0 b1 b2 voff tailbias en_on vdd 0 vco_core
+Xcoreoff offa offb vtune b0 b1 b2 voff tailbias en_off vdd 0 vco_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+let code = 0
+while code < 8
+  let b0 = code % 2
+  let b1 = floor(code / 2) % 2
+  let b2 = floor(code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  foreach mv 200 1000
+    alterparam vtune_mv = $mv
+    reset
+    ac lin 401 4g 8g
+    let yline_re = real(i(vlinea))
+    let yline_im = imag(i(vlinea))
+    let ybuf_re = real(i(vbufa))
+    let ybuf_im = imag(i(vbufa))
+    let yon_re = real(i(vona))
+    let yon_im = imag(i(vona))
+    let yoff_re = real(i(voffa))
+    let yoff_im = imag(i(voffa))
+    set name = startup_c{$&code}_v{$mv}.txt
+    wrdata $name yline_re yline_im ybuf_re ybuf_im yon_re yon_im yoff_re yoff_im
+  end
+  let code = code + 1
+end
+.endc

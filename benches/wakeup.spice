@@ -1,0 +1,69 @@
+wake-up from power-down with the sequencer in the loop, lowest band code
+.include ../ip/vco.spice
+.include mixer_load.spice
+
+.param vdd_logic=1.2 period=25n kick_current=0.3m
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref nref 0 50u
+XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Vlogic vdd_logic 0 {vdd_logic}
+
+* CLOCK, RESET AND WAKE
+Vclock clk_ref 0 pulse(0 {vdd_logic} 0 100p 100p {period/2-100p} {period})
+Vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd_logic})
+Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic})
+
+* SEQUENCER
+* The bridges and d_cosim default to 1 ns delays and edges, so they are
+* set here. The kit buffers give the enables their real edges.
+Abridge_in [clk_ref rst_n wake] [clk_ref_d rst_n_d wake_d] to_digital
+Asequencer [clk_ref_d rst_n_d wake_d] [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] sequencer
+Abridge_out [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] [en_bias_l bias_fast_l en_core_l en_buf_l ready_l] to_analog
+.model to_digital adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=50p fall_delay=50p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_sequencer.vvp"] delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
+Xdrive_en_bias en_bias en_bias_l vdd_logic 0 sg13g2_buf_2
+Xdrive_bias_fast bias_fast bias_fast_l vdd_logic 0 sg13g2_buf_2
+Xdrive_en_core en_core en_core_l vdd_logic 0 sg13g2_buf_2
+Xdrive_en_buf en_buf en_buf_l vdd_logic 0 sg13g2_buf_2
+Xdrive_ready ready ready_l vdd_logic 0 sg13g2_buf_2
+XPready ready 0 cparasitic c=20f
+
+* STATIC PINS
+Vb0 code0 0 {vdd}
+Vb1 code1 0 {vdd}
+Vb2 code2 0 {vdd}
+Rb0 code0 b0 1k
+Rb1 code1 b1 1k
+Rb2 code2 b2 1k
+Vtune tune 0 1.0
+Rtune tune vtune 1k
+
+* MACRO AND LOAD
+Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
+Xload outp outn 0 mixer_load
+
+* KICK
+* A 100 ps charge into one output at the core enable's edge leaves the tank
+* under 1 mV apart through the follower's gate capacitance.
+Ikick 0 outp pwl(0 0 225.5n 0 225.52n {kick_current} 225.62n {kick_current} 225.64n 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) @ikick[current] v(vdd)
+tran 2p 530n 0 2p
+let outd = v(outp) - v(outn)
+let tankd = v(xdut.ta) - v(xdut.tb)
+let tailbias = v(xdut.tailbias)
+let en_core = v(en_core)
+let en_buf = v(en_buf)
+let ready = v(ready)
+let ikick = @ikick[current]
+let vdd = v(vdd)
+wrdata wakeup.txt outd tankd tailbias en_core en_buf ready ikick vdd
+.endc

@@ -1,0 +1,24 @@
+Band-switch node above the gate rating
+======================================
+
+In the first tuning sweep at tt (code 0, Vtune 0.2 V) the off nodes of the
+band switches peaked at 1.53 V with the switch gate at 0 V, above the 1.5 V
+allowed for thin-oxide devices.
+
+Cause
+-----
+
+The off nodes were returned to VOFF = 0.9 V, as planned. The tank swing came
+out at 2.3 Vpp differential instead of the planned 1.5 Vpp, because the tank's
+parallel resistance is near 520 ohm rather than 338 ohm. Each off node follows
+its tank pin through the MIM divider (60 fF against about 16 fF), so it swings
+about +-0.6 V around VOFF.
+
+Fix
+---
+
+VOFF was lowered to 0.62 VDD (0.75 V at 1.2 V) by the divider in ``bias``.
+The off node then stays between about 0.2 V and 1.38 V, so the junctions
+never forward-bias and the switch never turns on, and the peak VGD falls to
+1.38 V at code 0, tt. The tuning bench prints the peak as
+``switch_node_peak_v``, and the fast_hot value is read from the same bench.
