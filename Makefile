@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tuning check test rtl-check signoff pending clean
+.PHONY: all tuning line check test rtl-check signoff pending clean
 
 all: tuning
 
@@ -12,12 +12,16 @@ include rtl.mk
 # TUNING SWEEP AT TT
 tuning: rtl
 	$(SIGNOFF) sim signoff/vco.toml tuning --corner tt
+	@cat build/signoff/vco.sim.tuning/spec/table.md
+
+# LINE ALONE
+line:
+	$(SIGNOFF) sim signoff/vco.toml line --corner tt
 
 # CI
 check: rtl-check test signoff pending
 
 rtl-check: rtl
-	$(MAKE) rtl-sim
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@ wake-up from power-down with the sequencer in the loop, lowest band code
 .include ../ip/vco.spice
 .include mixer_load.spice
 
-.param vdd_logic=1.2 period=25n kick_current=0.3m
+.param vdd_logic=1.2 period=25n kick_current=0.2m
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

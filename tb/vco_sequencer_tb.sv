@@ -1,3 +1,5 @@
+// Self-checking testbench of the wake-up sequencer.
+
 `timescale 1ns / 1ps
 
 module vco_sequencer_tb;
