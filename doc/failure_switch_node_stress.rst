@@ -18,7 +18,10 @@ Fix
 ---
 
 VOFF was lowered to 0.62 VDD (0.75 V at 1.2 V) by the divider in ``bias``.
-The off node then stays between about 0.2 V and 1.38 V, so the junctions
-never forward-bias and the switch never turns on, and the peak VGD falls to
-1.38 V at code 0, tt. The tuning bench prints the peak as
-``switch_node_peak_v``, and the fast_hot value is read from the same bench.
+The off node then swings between about 0.15 V and 1.4 V, so its junctions
+never forward-bias and the switch never turns on. The tuning bench prints the
+peak as ``switch_node_peak_v``. In ``signoff run signoff/vco.toml`` on the
+schematic it is 1.46 V at tt, 1.49 V at slow_cold, 1.19 V at slow_hot and
+1.43 V at fast_hot, under the 1.5 V rating but with little room at
+slow_cold, where the swing is largest. The varactor was enlarged after this
+fix, which raised the swing at code 0.

@@ -12,7 +12,7 @@ Rseg A B r='rshunt'
 
 .subckt tank_line TA TB VDD VSS
 .param rstrip=0.16 rshunt=40k
-X1 TA TB N1A N1B tank_segment
+X1 TA TB N1A N1B tank_segment    $ eight segments keep each under 6 degrees at 5.8 GHz
 X2 N1A N1B N2A N2B tank_segment
 X3 N2A N2B N3A N3B tank_segment
 X4 N3A N3B N4A N4B tank_segment

@@ -9,8 +9,8 @@ XRga GA VSS VSS rhigh w=0.5u l=17u    $ 50 kOhm, 2 percent of the tank loss
 XPga GA VSS cparasitic c=8f    $ bottom plate and gate wiring
 
 * SIDE B
-XCcb TB GB cap_cmim w=45u l=45u
-XMvb VTUNE GB VTUNE VTUNE sg13_lv_pmos w=160u l=0.4u ng=16 as=33.3p ad=30.4p ps=189u pd=166u
-XRgb GB VSS VSS rhigh w=0.5u l=17u
-XPgb GB VSS cparasitic c=8f
+XCcb TB GB cap_cmim w=45u l=45u    $ as side A
+XMvb VTUNE GB VTUNE VTUNE sg13_lv_pmos w=160u l=0.4u ng=16 as=33.3p ad=30.4p ps=189u pd=166u    $ as side A
+XRgb GB VSS VSS rhigh w=0.5u l=17u    $ as side A
+XPgb GB VSS cparasitic c=8f    $ as side A
 .ends varactor_pair
