@@ -34,11 +34,28 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. A SystemV
 
 ## Results
 
-All figures are from the transistor schematic (no layout yet), from `signoff run signoff/vco.toml`. A figure is the worst over the corners named, which are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+Every figure below comes from one run, `signoff run signoff/vco.toml` on commit 2cb68bc, on the transistor schematic (nothing is drawn yet). Each is the worst over the corners that its row names. These are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), and the Where column gives the corner of the worst value. The verdict of that run is SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| oscillates_typical: the codes bracket 5.725 to 5.875 GHz, tt | at least 0 MHz | 463.1 MHz | tt | met |
+| oscillates: the same at every corner | at least 0 MHz | 364.8 MHz | fast_hot | met |
+| band_coverage: one code covers the band | at least 0 MHz | 180.2 MHz | fast_hot | met |
+| code_overlap: adjacent codes overlap | at least 0 MHz | 477.3 MHz | slow_hot | met |
+| output_swing into the mixer load | at least 400 mVpp | 837 mVpp | slow_hot | met |
+| startup_margin | at least 2 | 2.40 | slow_hot | met |
+| supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 134.7 MHz/V | slow_cold | missed (74.3 at tt) |
+| wakeup_time from a 0.44 to 0.74 mV kick | at most 200 ns | 101.1 ns | fast_hot | met |
+| ready_after_settle | at least 0 ns | 148.7 ns | fast_hot | met |
+| powerdown_current | at most 1 uA | 0.293 uA | fast_hot | met |
+| supply_power | at most 12 mW | 8.45 mW | tt | met |
+| band_coverage_mismatch, 6 samples | at least 0 MHz | 192.6 MHz | tt | met |
+| startup_margin_mismatch, 30 samples | at least 2 | 3.42 | tt | met |
+| phase_noise (stretch) | at most -100 dBc/Hz | not measured | | model not built |
 
-The rows of the model, the sequencer testbench around the model and the OpenROAD flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list.
+At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the codes span 5.26 to 6.34 GHz, with about 600 MHz of tuning per code and steps near 70 MHz.
+
+Supply pushing is missed at slow_cold (134.7 MHz/V) and slow_hot (108.6 MHz/V), at codes 0 and 4. The rows of the model, the sequencer testbench around the model and the OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every other open item, and CI prints that list.
 
 ## Usage
 
@@ -64,4 +81,4 @@ The times below are user CPU time of `signoff sim signoff/vco.toml BENCH --corne
 | `wakeup` | one 530 ns transient with the sequencer in d_cosim | 260 s | 8 min |
 | `powerdown` | two 200 ns transients | 0.9 s | within 20 min shared with the model, sequencer and flow |
 
-The transients cost about 0.45 s of CPU per ns of `vco` at a 2 ps step, against the plan's 1 s. WHOLE_RUN
+The transients cost about 0.45 s of CPU per ns of `vco` at a 2 ps step, against the plan's 1 s. The whole `signoff run signoff/vco.toml` on commit 2cb68bc took 34.6 CPU-minutes, or 5.5 minutes on 8 cores.
