@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tuning line check test rtl-check signoff pending clean
+.PHONY: all tuning line check test signoff pending clean
 
 all: tuning
 
@@ -19,9 +19,7 @@ line:
 	$(SIGNOFF) sim signoff/vco.toml line --corner tt
 
 # CI
-check: rtl-check test signoff pending
-
-rtl-check: rtl
+check: rtl test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests

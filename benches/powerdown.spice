@@ -1,18 +1,14 @@
 powered-down supply current at codes 0 and 7, Vtune 1.0 V
 .include ../ip/vco.spice
 .include mixer_load.spice
+.include reference.spice
 
 .param bit0=0 bit1=0 bit2=0
 
 * SUPPLIES
-* The reference diode runs from its own supply, so the VDD source carries
-* the macro and the mirror output that feeds IBIAS, which stops when the
-* macro opens its diode branch.
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref nref 0 50u
-XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xref ibias vdd vref reference
 
 * CONTROL PINS
 Vdis disable 0 0

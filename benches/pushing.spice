@@ -1,6 +1,7 @@
 supply pushing at codes 0, 4 and 7 and three Vtune points
 .include ../ip/vco.spice
 .include mixer_load.spice
+.include reference.spice
 
 .param bit0=0 bit1=0 bit2=0 vtune_mv=200 supply_mv=1140
 .param vsup={supply_mv/1000}
@@ -8,13 +9,9 @@ supply pushing at codes 0, 4 and 7 and three Vtune points
 
 * SUPPLIES
 * The supply is stepped here at the corner's process and temperature.
-* The reference diode runs from its own supply, so the VDD source carries
-* the macro and the mirror output that feeds IBIAS.
 Vdd vdd 0 {vsup}
 Vref vref 0 {vsup}
-Iref nref 0 50u
-XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xref ibias vdd vref reference
 
 * CONTROL PINS
 Ven enable 0 {vsup}

@@ -1,18 +1,15 @@
 tuning sweep of every band code at both Vtune ends
 .include ../ip/vco.spice
 .include mixer_load.spice
+.include reference.spice
 
 .param bit0=0 bit1=0 bit2=0 vtune_mv=200
 .param vtune={vtune_mv/1000}
 
 * SUPPLIES
-* The reference diode runs from its own supply, so the VDD source carries
-* the macro and the mirror output that feeds IBIAS.
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref nref 0 50u
-XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xref ibias vdd vref reference
 
 * CONTROL PINS
 Ven enable 0 {vdd}

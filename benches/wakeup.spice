@@ -1,15 +1,14 @@
 wake-up from power-down with the sequencer in the loop, lowest band code
 .include ../ip/vco.spice
 .include mixer_load.spice
+.include reference.spice
 
-.param vdd_logic=1.2 period=25n kick_current=0.2m
+.param vdd_logic=1.2 period=25n kick_charge=16f
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref nref 0 50u
-XMr1 nref nref vref vref sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMr2 ibias nref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xref ibias vdd vref reference
 Vlogic vdd_logic 0 {vdd_logic}
 
 * CLOCK, RESET AND WAKE
@@ -48,14 +47,18 @@ Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
 Xload outp outn 0 mixer_load
 
 * KICK
-* A 100 ps charge into one output at the core enable's edge leaves the tank
-* under 1 mV apart through the follower's gate capacitance.
-Ikick 0 outp pwl(0 0 225.5n 0 225.52n {kick_current} 225.62n {kick_current} 225.64n 0)
+* The core enable's rising edge puts a fixed charge into one output, so the
+* kick lands on that edge at every corner, and the follower's gate
+* capacitance passes a part of it to the tank. The charge follows a steep
+* tanh of en_core rather than en_core itself, so the ripple that the
+* running core leaves on the enable line injects nothing.
+Bkick 0 kick i={kick_charge / 2} * ddt(tanh((v(en_core) - {vdd_logic / 2}) / 0.05))
+Vkick kick outp 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) @ikick[current] v(vdd)
+save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) i(vkick) v(vdd)
 tran 2p 530n 0 2p
 let outd = v(outp) - v(outn)
 let tankd = v(xdut.ta) - v(xdut.tb)
@@ -63,7 +66,7 @@ let tailbias = v(xdut.tailbias)
 let en_core = v(en_core)
 let en_buf = v(en_buf)
 let ready = v(ready)
-let ikick = @ikick[current]
+let ikick = i(vkick)
 let vdd = v(vdd)
 wrdata wakeup.txt outd tankd tailbias en_core en_buf ready ikick vdd
 .endc

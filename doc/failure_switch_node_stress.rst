@@ -10,7 +10,9 @@ Cause
 
 The off nodes were returned to VOFF = 0.9 V, as planned. The tank swing came
 out at 2.3 Vpp differential instead of the planned 1.5 Vpp, because the tank's
-parallel resistance is near 520 ohm rather than 338 ohm. Each off node follows
+parallel resistance is well above the planned 338 ohm. The line alone gives
+444 ohm at 5.8 GHz, and the buffer's input conductance is slightly negative
+(-0.15 mS in the startup bench at tt). Each off node follows
 its tank pin through the MIM divider (60 fF against about 16 fF), so it swings
 about +-0.6 V around VOFF.
 
@@ -18,8 +20,8 @@ Fix
 ---
 
 VOFF was lowered to 0.62 VDD (0.75 V at 1.2 V) by the divider in ``bias``.
-The off node then swings between about 0.15 V and 1.4 V, so its junctions
-never forward-bias and the switch never turns on. The tuning bench prints the
+At tt the off node then swings between about 0.15 V and 1.46 V, so its
+junctions stay reverse-biased and the switch stays off. The tuning bench prints the
 peak as ``switch_node_peak_v``. In ``signoff run signoff/vco.toml`` on the
 schematic it is 1.46 V at tt, 1.49 V at slow_cold, 1.19 V at slow_hot and
 1.43 V at fast_hot, under the 1.5 V rating but with little room at

@@ -8,7 +8,8 @@ side, with 3 pF coupling caps in place of 1.9 pF and a smaller fixed cap.
 That sweep then gave 330 to 360 MHz per code.
 
 The first wake-up run then put code 7 at Vtune 1.0 V 70 MHz lower than the
-tuning sweep did.
+tuning sweep did. These figures come from ngspice runs of the tuning and
+wake-up decks at tt made while designing, whose outputs were not kept.
 
 Cause
 -----
@@ -23,7 +24,7 @@ from a 1 mV kick at the core enable, had no such offset.
 Fix
 ---
 
-The tuning and pushing benches now start the tank with a 200 fC charge into
+The tuning and pushing benches now start the tank with a 240 fC charge into
 one output, which reaches the tank through the follower, and leave every slow
 node at its operating point. The oscillation is at full swing within 2 ns and
 its frequency holds within 0.1 MHz from 4 ns on (code 7, Vtune 1.0 V, tt).

@@ -6,7 +6,7 @@ XMfn VDD TB OUTN VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd
 * SINKS
 XMsp OUTP BUFBIAS SP VSS sg13_lv_nmos w=120u l=0.5u ng=30 as=24p ad=22.8p ps=140u pd=131u    $ 30 units of the bias diode, 1.5 mA
 XMsn OUTN BUFBIAS SN VSS sg13_lv_nmos w=120u l=0.5u ng=30 as=24p ad=22.8p ps=140u pd=131u    $ as XMsp
-XMep SP EN_BUF VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u    $ 10 Ohm, keeps the sink in saturation at the lowest swing
+XMep SP EN_BUF VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u    $ 6 Ohm, keeps the sink in saturation at the lowest swing
 XMen SN EN_BUF VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u    $ as XMep
 
 * WIRING

@@ -58,8 +58,26 @@ def cut_row(path, line=10):
     edit_lines(path, edit)
 
 
+def copy_run(source, folder):
+    for path in source.iterdir():
+        (folder / path.name).write_bytes(path.read_bytes())
+    return folder
+
+
 def sine(time, freq, amplitude, phase=0.3):
     return amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+# GARBLED INPUTS IN tests/cases, WITH THE ERROR EACH MUST RAISE
+GARBLED = [
+    ("text_field.txt", "is not a number"),
+    ("short_row.txt", "1 fields where the header has 2"),
+    ("nan_field.txt", "is not finite"),
+    ("time_backwards.txt", "time does not increase"),
+    ("few_rows.txt", "3 data rows"),
+    ("missing_column.txt", "missing column idd"),
+    ("empty.txt", "no header line"),
+]
 
 
 # RUNNING SCRIPTS

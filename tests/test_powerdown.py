@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import assert_fails, figures, run_script, write_table
+from conftest import GARBLED, assert_fails, figures, run_script, write_table
 
 SPAN_S = 100e-6
 
@@ -39,15 +39,7 @@ def test_hand_written_run(tmp_path, cases):
     assert result == {"idd_c0_ua": 1.1, "idd_c7_ua": 1.1, "idd_ua": 1.1}
 
 
-@pytest.mark.parametrize("case, message", [
-    ("text_field.txt", "is not a number"),
-    ("short_row.txt", "1 fields where the header has 2"),
-    ("nan_field.txt", "is not finite"),
-    ("time_backwards.txt", "time does not increase"),
-    ("few_rows.txt", "3 data rows"),
-    ("missing_column.txt", "missing column idd"),
-    ("empty.txt", "no header line"),
-])
+@pytest.mark.parametrize("case, message", GARBLED)
 def test_bad_file(tmp_path, cases, case, message):
     shutil.copy(cases / "good.txt", tmp_path / "powerdown_c0.txt")
     shutil.copy(cases / case, tmp_path / "powerdown_c7.txt")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import (assert_fails, cut_row, drop_column,
+from conftest import (assert_fails, copy_run, cut_row, drop_column,
                       figures, replace_field, run_script, sine, write_table)
 
 CODES = (0, 4, 7)
@@ -66,12 +66,6 @@ def test_dead_point(tmp_path):
 
 
 # BAD RUNS
-
-def copy_run(plain, folder):
-    for path in plain.iterdir():
-        (folder / path.name).write_bytes(path.read_bytes())
-    return folder
-
 
 def test_missing_file(plain, tmp_path):
     run = copy_run(plain, tmp_path)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conftest import (assert_fails, cut_row, drop_column, figures, replace_field, run_script,
-                      sine, write_table)
+from conftest import (assert_fails, copy_run, cut_row, drop_column, figures, replace_field,
+                      run_script, sine, write_table)
 
 CODES = range(8)
 TOP_MHZ = [6250, 6160, 6070, 5980, 5890, 5800, 5710, 5620]
@@ -129,12 +129,6 @@ def test_bands_that_miss(tmp_path):
 
 
 # BAD RUNS
-
-def copy_run(plain, folder):
-    for path in plain.iterdir():
-        (folder / path.name).write_bytes(path.read_bytes())
-    return folder
-
 
 def test_missing_file(plain, tmp_path):
     run = copy_run(plain, tmp_path)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import vcomeas
-from conftest import sine, write_table
+from conftest import GARBLED, sine, write_table
 from vcomeas import MeasurementError
 
 
@@ -23,16 +23,7 @@ def test_column_order_does_not_matter(tmp_path):
     assert table["vdd"] == pytest.approx(np.full(6, 1.2))
 
 
-@pytest.mark.parametrize("case, message", [
-    ("text_field.txt", "is not a number"),
-    ("short_row.txt", "1 fields where the header has 2"),
-    ("nan_field.txt", "is not finite"),
-    ("time_backwards.txt", "time does not increase"),
-    ("few_rows.txt", "3 data rows"),
-    ("missing_column.txt", "missing column idd"),
-    ("empty.txt", "no header line"),
-    ("absent.txt", "cannot read"),
-])
+@pytest.mark.parametrize("case, message", GARBLED + [("absent.txt", "cannot read")])
 def test_bad_input_is_refused(cases, case, message):
     with pytest.raises(MeasurementError, match=message):
         vcomeas.read_table(cases / case, ("idd",))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import wakeup
-from conftest import (assert_fails, cut_row, drop_column,
+from conftest import (assert_fails, copy_run, cut_row, drop_column,
                       figures, replace_field, run_script, write_table)
 
 T_CORE = 20e-9
@@ -29,7 +29,7 @@ def chirp_cycles(start, stop, step, tau):
 
 
 def write_run(folder, amp_tau=20e-9, step_hz=0.0, freq_tau=20e-9, dead=False, t_ready=T_READY,
-              kick_a=2e-3, kick_floor=10e-6, enable=T_CORE):
+              kick_a=2e-3, kick_floor=10e-6, enable=T_CORE, kick_tank=0.8e-3):
     since = np.maximum(TIME - T_CORE, 0)
     phase = 2 * np.pi * (FINAL_MHZ * 1e6 * since + chirp_cycles(0, since, step_hz, freq_tau))
     envelope = FINAL_AMP * (1 - np.exp(-since / amp_tau))
@@ -41,7 +41,7 @@ def write_run(folder, amp_tau=20e-9, step_hz=0.0, freq_tau=20e-9, dead=False, t_
     ikick = kick_floor + kick_a * np.clip(1 - abs(TIME - 10.025e-9) / 30e-12, 0, 0.85) / 0.85
     if not kick_a:
         ikick = np.zeros_like(TIME)
-    tankd = (1.3 * outd - 0.8e-3 * gauss(10.06e-9, 10e-12)
+    tankd = (1.3 * outd - kick_tank * gauss(10.06e-9, 10e-12)
              + 5e-3 * gauss(9.8e-9, 10e-12) + 3e-3 * gauss(10.2e-9, 10e-12))
 
     tailbias = (0.65 + 0.25 * gauss(T_CORE - 10e-9, 1e-9) - 0.035 * gauss(T_CORE + 40e-9, 5e-9)
@@ -87,6 +87,13 @@ def test_final_state_and_edges(amplitude_result):
 
 def test_kick(amplitude_result):
     assert amplitude_result["kick_mv"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_kick_over_limit_fails_the_row(tmp_path):
+    result = figures(run_script("wakeup.py", write_run(tmp_path, kick_tank=1.5e-3)))
+    assert result["kick_mv"] == pytest.approx(1.5, abs=0.005)
+    assert result["settle_ns"] == 1e6
+    assert result["ready_margin_ns"] == -1e6
 
 
 def test_tailbias_dip(amplitude_result):
@@ -158,11 +165,6 @@ def test_no_kick(tmp_path):
 def test_standing_kick_current(tmp_path):
     assert_fails(run_script("wakeup.py", write_run(tmp_path, kick_floor=-60e-6)),
                  "kick cannot be told apart")
-
-
-def copy_run(source, folder):
-    (folder / "wakeup.txt").write_bytes((source / "wakeup.txt").read_bytes())
-    return folder
 
 
 def test_missing_file(tmp_path):

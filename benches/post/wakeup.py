@@ -13,6 +13,7 @@ AMP_TOLERANCE_DB = 1.0
 KICK_FRACTION = 0.01
 KICK_TAIL_S = 30e-12
 KICK_FLOOR_A = 1e-9  # below this ikick is leakage, not a kick
+KICK_LIMIT_V = 1e-3  # the wake-up row starts from at most 1 mV
 DIP_SPAN_S = 100e-9
 NEVER_NS = 1e6
 
@@ -116,7 +117,10 @@ def measure(folder):
     figures.add("t_ready_ns", t_ready * 1e9, ".3f")
     figures.add("final_freq_mhz", -1.0 if final_freq is None else final_freq / 1e6, ".4f")
     figures.add("final_amp_mv", final_amp * 1e3, ".2f")
-    if settle is None:
+    if kick_v > KICK_LIMIT_V:
+        print(f"kick of {kick_v * 1e3:.3f} mV is over {KICK_LIMIT_V * 1e3:g} mV, so the settling "
+              "time does not answer the wake-up row", file=sys.stderr)
+    if settle is None or kick_v > KICK_LIMIT_V:
         figures.add("settle_ns", NEVER_NS, ".3f")
         figures.add("ready_margin_ns", -NEVER_NS, ".3f")
     else:

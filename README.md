@@ -34,7 +34,7 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. A SystemV
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/vco.toml` on commit 2cb68bc, on the transistor schematic (nothing is drawn yet). Each is the worst over the corners that its row names. These are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), and the Where column gives the corner of the worst value. The verdict of that run is SIGNOFF OPEN.
+Every figure below comes from one run of `signoff run signoff/vco.toml` on the sources of the commit that last changed this table, on the transistor schematic (nothing is drawn yet). Each is the worst over the corners that its row names. These are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), and the Where column gives the corner of the worst value. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -45,8 +45,8 @@ Every figure below comes from one run, `signoff run signoff/vco.toml` on commit 
 | output_swing into the mixer load | at least 400 mVpp | 837 mVpp | slow_hot | met |
 | startup_margin | at least 2 | 2.40 | slow_hot | met |
 | supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 134.7 MHz/V | slow_cold | missed (74.3 at tt) |
-| wakeup_time from a 0.44 to 0.74 mV kick | at most 200 ns | 101.1 ns | fast_hot | met |
-| ready_after_settle | at least 0 ns | 148.7 ns | fast_hot | met |
+| wakeup_time from a 0.12 to 0.79 mV kick | at most 200 ns | 101.0 ns | fast_hot | met |
+| ready_after_settle | at least 0 ns | 148.8 ns | fast_hot | met |
 | powerdown_current | at most 1 uA | 0.293 uA | fast_hot | met |
 | supply_power | at most 12 mW | 8.45 mW | tt | met |
 | band_coverage_mismatch, 6 samples | at least 0 MHz | 192.6 MHz | tt | met |
@@ -78,7 +78,7 @@ The times below are user CPU time of `signoff sim signoff/vco.toml BENCH --corne
 | `tuning` | 16 transients of 10 ns | 67 s | 3 min |
 | `startup` | 16 AC sweeps | 4 s | 0.5 min |
 | `pushing` | 18 transients of 10 ns | 75 s | 1 min (6 transients) |
-| `wakeup` | one 530 ns transient with the sequencer in d_cosim | 260 s | 8 min |
+| `wakeup` | one 530 ns transient with the sequencer in d_cosim | 231 s | 8 min |
 | `powerdown` | two 200 ns transients | 0.9 s | within 20 min shared with the model, sequencer and flow |
 
-The transients cost about 0.45 s of CPU per ns of `vco` at a 2 ps step, against the plan's 1 s. The whole `signoff run signoff/vco.toml` on commit 2cb68bc took 34.6 CPU-minutes, or 5.5 minutes on 8 cores.
+The transients cost about 0.45 s of CPU per ns of `vco` at a 2 ps step, against the plan's 1 s. That whole `signoff run signoff/vco.toml` took 32.7 CPU-minutes, or 5.2 minutes on 8 cores.
