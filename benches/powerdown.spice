@@ -2,11 +2,13 @@ powered-down supply current at codes 0 and 7, Vtune 1.0 V
 .include ../ip/vco.spice
 .include mixer_load.spice
 .include reference.spice
+.include supply_feed.spice
 
 .param bit0=0 bit1=0 bit2=0
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+Vsupply supply 0 {vdd}
+Xfeed supply vdd supply_feed
 Vref vref 0 {vdd}
 Xref ibias vdd vref reference
 
@@ -32,7 +34,7 @@ Xload outp outn 0 mixer_load
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd)
+save i(vsupply)
 foreach code 0 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
@@ -42,7 +44,7 @@ foreach code 0 7
   alterparam bit2 = $&b2
   reset
   tran 100p 200n 0 1n
-  let idd = -i(vdd)
+  let idd = -i(vsupply)
   set name = powerdown_c{$code}.txt
   wrdata $name idd
 end

@@ -17,7 +17,7 @@ Rbuf enable en_buf 1k
 Voff disable 0 0
 Roff disable en_off 1k
 Rfast disable bias_fast 1k
-Xbias ibias tailbias bufbias voff en_bias bias_fast vdd 0 bias
+Xbias ibias tailbias bufbias voff von en_bias bias_fast b0 b1 b2 vdd 0 bias
 Vb0 code0 0 {bit0*vdd}
 Vb1 code1 0 {bit1*vdd}
 Vb2 code2 0 {bit2*vdd}
@@ -26,6 +26,10 @@ Rb1 code1 b1 1k
 Rb2 code2 b2 1k
 Vtune tune 0 {vtune}
 Rtune tune vtune 1k
+
+* OPERATING POINT
+* The PTAT loop's nodes start near their own values, as in the oscillator benches.
+.nodeset v(xbias.n1)=0.6 v(xbias.n2)=0.6 v(xbias.pg)={vdd-0.55}
 
 * DIFFERENTIAL DRIVE
 * Each block sits at the tank's common mode (VDD) with half a volt of AC
@@ -44,8 +48,8 @@ Voffb vdd offb dc 0 ac 0.5
 Xline la lb vdd 0 tank_line
 Xbuf ba bb outp outn bufbias en_buf vdd 0 buffer
 Xload outp outn 0 mixer_load
-Xcoreon ona onb vtune b0 b1 b2 voff tailbias en_on vdd 0 vco_core
-Xcoreoff offa offb vtune b0 b1 b2 voff tailbias en_off vdd 0 vco_core
+Xcoreon ona onb vtune b0 b1 b2 voff von tailbias en_on vdd 0 vco_core
+Xcoreoff offa offb vtune b0 b1 b2 voff von tailbias en_off vdd 0 vco_core
 
 .control
 set wr_singlescale

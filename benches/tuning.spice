@@ -1,47 +1,9 @@
 tuning sweep of every band code at both Vtune ends
-.include ../ip/vco.spice
-.include mixer_load.spice
-.include reference.spice
-
-.param bit0=0 bit1=0 bit2=0 vtune_mv=200
-.param vtune={vtune_mv/1000}
-
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Xref ibias vdd vref reference
-
-* CONTROL PINS
-Ven enable 0 {vdd}
-Ren1 enable en_bias 1k
-Ren2 enable en_core 1k
-Ren3 enable en_buf 1k
-Vfast fast 0 0
-Rfast fast bias_fast 1k
-Vb0 code0 0 {bit0*vdd}
-Vb1 code1 0 {bit1*vdd}
-Vb2 code2 0 {bit2*vdd}
-Rb0 code0 b0 1k
-Rb1 code1 b1 1k
-Rb2 code2 b2 1k
-Vtune tune 0 {vtune}
-Rtune tune vtune 1k
-
-* MACRO AND LOAD
-Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
-Xload outp outn 0 mixer_load
-
-* START
-* A short charge into one output reaches the tank through the follower and
-* starts it. The slow nodes (varactor gates, band returns) are left at their
-* operating point, since an initial condition there shifts the frequency for
-* over 100 ns.
-Ikick 0 outp pwl(0 0 20p 2m 120p 2m 140p 0)
+.include oscillator.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.ta) v(xdut.tb) i(vdd) v(vdd) v(xdut.xcore.xbank.xu2a.a) v(xdut.xcore.xbank.xu2a.b)
 let code = 0
 while code < 8
   let b0 = code % 2
@@ -53,14 +15,10 @@ while code < 8
   foreach mv 200 1000
     alterparam vtune_mv = $mv
     reset
-    tran 2p 10n 0 2p
-    let outd = v(outp) - v(outn)
-    let tankd = v(xdut.ta) - v(xdut.tb)
-    let idd = -i(vdd)
-    let sw_a = v(xdut.xcore.xbank.xu2a.a)
-    let sw_b = v(xdut.xcore.xbank.xu2a.b)
+    * Only the last 5.2 ns are kept; every measure uses the final 5 ns.
+    tran 2p 10n 4.8n 2p
     set name = tuning_c{$&code}_v{$mv}.txt
-    wrdata $name outd tankd idd vdd sw_a sw_b
+    wrdata $name outd tankd idd vdd st_pair_gd st_pair_a st_pair_b st_tail_ds st_tail_gd st_var_a st_var_b st_sw0_ga st_sw0_gb st_sw0_ds st_sw1_ga st_sw1_gb st_sw1_ds st_sw2_ga st_sw2_gb st_sw2_ds st_buf_gs_p st_buf_gs_n st_buf_gd_p st_buf_gd_n st_buf_ds_p st_buf_ds_n st_sink_p st_sink_n fl_sw0_a fl_sw0_b fl_sw1_a fl_sw1_b fl_sw2_a fl_sw2_b
   end
   let code = code + 1
 end

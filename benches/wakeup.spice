@@ -1,20 +1,25 @@
-wake-up from power-down with the sequencer in the loop, lowest band code
+wake-up from power-down with the sequencer in the loop, at mid and low Vtune
 .include ../ip/vco.spice
 .include mixer_load.spice
 .include reference.spice
+.include supply_feed.spice
 
 .param vdd_logic=1.2 period=25n kick_charge=16f
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+Vsupply supply 0 {vdd}
+Xfeed supply vdd supply_feed
 Vref vref 0 {vdd}
 Xref ibias vdd vref reference
 Vlogic vdd_logic 0 {vdd_logic}
 
 * CLOCK, RESET AND WAKE
+* Two wake-ups in one run, because the sequencer's co-simulation does not
+* survive a reset between runs. The code and Vtune change while every
+* enable is low.
 Vclock clk_ref 0 pulse(0 {vdd_logic} 0 100p 100p {period/2-100p} {period})
 Vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd_logic})
-Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic})
+Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic} 540n {vdd_logic} 540.1n 0 675n 0 675.1n {vdd_logic})
 
 * SEQUENCER
 * The bridges and d_cosim default to 1 ns delays and edges, so they are
@@ -33,13 +38,15 @@ Xdrive_ready ready ready_l vdd_logic 0 sg13g2_buf_2
 XPready ready 0 cparasitic c=20f
 
 * STATIC PINS
-Vb0 code0 0 {vdd}
-Vb1 code1 0 {vdd}
-Vb2 code2 0 {vdd}
+* Code 0 at mid Vtune settles slowest (its varactor gates move most), code 7
+* at the bottom has the least start-up margin.
+Vb0 code0 0 pwl(0 0 650n 0 651n {vdd})
+Vb1 code1 0 pwl(0 0 650n 0 651n {vdd})
+Vb2 code2 0 pwl(0 0 650n 0 651n {vdd})
 Rb0 code0 b0 1k
 Rb1 code1 b1 1k
 Rb2 code2 b2 1k
-Vtune tune 0 1.0
+Vtune tune 0 pwl(0 0.6 650n 0.6 651n 1.0)
 Rtune tune vtune 1k
 
 * MACRO AND LOAD
@@ -59,7 +66,7 @@ Vkick kick outp 0
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) i(vkick) v(vdd)
-tran 2p 530n 0 2p
+tran 2p 1140n 0 2p
 let outd = v(outp) - v(outn)
 let tankd = v(xdut.ta) - v(xdut.tb)
 let tailbias = v(xdut.tailbias)
@@ -68,5 +75,8 @@ let en_buf = v(en_buf)
 let ready = v(ready)
 let ikick = i(vkick)
 let vdd = v(vdd)
+* The co-simulation's clock edges make the simulator take steps far below
+* the printed precision, so the record is put on the 2 ps grid first.
+linearize outd tankd tailbias en_core en_buf ready ikick vdd
 wrdata wakeup.txt outd tankd tailbias en_core en_buf ready ikick vdd
 .endc

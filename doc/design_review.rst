@@ -1,12 +1,17 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each working concrete
-cases through it by hand. Every finding below was shown with a failing case,
-and the plan was changed before any circuit was drawn. No limit of the
-specification was eased. The right-hand column names the bench, row or test
-that now covers the case. Where a covering run has not been made at every
-corner yet, the row stays on the pending list (``signoff/pending``).
+Every review of the plan was made by reading and by analytic estimates, with
+no simulation. The first was made by three reviewers who had no part in the
+plan, each working concrete cases through it by hand. The second was made by
+one reviewer who had no part in it, after the first circuit had run at the
+corners and crossings, and it worked its cases from those runs' figures and
+hand estimates. The third was made the same way on the revised circuit. Every
+finding below was shown with a failing case and the plan was changed before
+the circuit was, and no limit of the specification was eased. The right-hand
+column names the bench, row or test that now covers the case. Where a covering
+run has not been made yet, the row stays on the pending list
+(``signoff/pending``).
 
 First review
 ------------
@@ -58,7 +63,7 @@ First review
    * - 8
      - Ready comes at least 400 ns after wake, so a 350 ns wake-up run never sees it and its measure voids the run.
      - serious
-     - The run lasts from reset to ready plus 50 ns, about 530 ns, with its own time-out.
+     - The run lasts from reset to ready plus about 40 ns, with its own time-out. Both wake-ups of the bench now share one 1.14 us run.
      - ``wakeup`` (row ready_after_settle).
    * - 9
      - A code with loop gain 0.9 rings down from the kick and leaves a clean small sine that zero crossings read as a frequency.
@@ -108,3 +113,97 @@ Second review
      - serious
      - ``pushing`` runs codes 0, 4 and 7 at Vtune 0.2, 0.6 and 1.0 V and reports the worst.
      - ``pushing`` (row supply_pushing).
+   * - 16
+     - At fast_cold (ff, 1.32 V, -40 C, bcs) the off band-switch node swings from -0.29 to 1.74 V with its gate at 0 V, the pair reaches VGD 1.58 V and VDS 1.59 V, and the varactor gate-to-well -1.50 V. The swing spreads 2:1 over the corners, mostly from the strips' temperature coefficient.
+     - serious
+     - Swing window: every thin-oxide device at most 1.5 V, band-switch nodes at least -0.2 V. A PTAT tail current, weighted by band code, holds the amplitude. VOFF and VON come from a PTAT string, and the on units return to VON.
+     - ``tuning`` prints each stress and floor figure, held by rows device_stress and switch_node_floor at every corner, and rows crossing_stress and crossing_node_floor of ``signoff/vco_crossings.toml`` at the crossings.
+   * - 17
+     - Pushing is the varactor's conversion gain times the amplitude's supply sensitivity. It reaches 134.7 MHz/V at slow_cold, and slow_hot, current-limited, still pushes 108.6 MHz/V through the tail's VDS and the reference.
+     - serious
+     - The tail current no longer follows the bench reference (PTAT loop), the tail is a self-cascode, and the band switches are 40 um, whose Ron no longer moves the tank loss much with the VDD-level gate drive.
+     - ``pushing`` prints amplitude and IBIAS at both supplies, an IBIAS +5 % run and a tail step run, and splits each point into conversion gain, amplitude part and rest. Rows supply_pushing, pushing_target (75 MHz/V) and pushing_split.
+   * - 18
+     - A fixed tail small enough for fast_cold leaves slow_hot start-up at 1.9 to 2.1, and regulating TAILBIAS needs 7 MHz of loop bandwidth while every 10 ns bench reads the unregulated state.
+     - serious
+     - A tail current that follows the line's loss over temperature, PTAT from a loop biased by IBIAS, with 1.3 times more current at code 7 than at code 0. The candidates are compared in the swing window note.
+     - Rows startup_target (2.5 at slow_hot) and output_swing_target (500 mVpp at slow_hot), with the stress rows of case 16.
+   * - 19
+     - Each varactor gate returns through 50 kOhm behind 3 pF (170 ns). At tt, code 0, Vtune 0.6 V the frequency is 2.5 MHz low 200 ns after en_core and within 1 MHz only 387 ns after it.
+     - serious
+     - Gate returns of 7 kOhm (rppd) behind 1.35 pF. The revised circuit's first run still settled in 299 ns, from a slow VOFF, which was then made stiff (failure note on VOFF settling).
+     - ``wakeup`` runs code 0 at Vtune 0.6 V and code 7 at 1.0 V at every corner, each at least 250 ns past en_core, and prints the frequency error at 200 ns (rows wakeup_time, ready_after_settle).
+   * - 20
+     - Two transient points and AC slopes put the model 1 to 2 % off at Vtune 0.4 and 0.8 V.
+     - serious
+     - Calibration transients at Vtune 0.2, 0.4, 0.6, 0.8 and 1.0 V for each code, agreement at 0.3, 0.5, 0.7 and 0.9 V.
+     - Row model_agreement. The model is not built yet and is listed as pending.
+   * - 21
+     - Capacitance-only extraction hides the tank's wiring resistance, and 0.5 ohm a side takes the slow_hot margin from 2.4 to 2.0.
+     - serious
+     - The layout script prints the series resistance of the TA, TB, TAIL and gate nets, and the decks add it beside the line as a labelled estimate.
+     - Row startup_target once the core is drawn. The layout is not drawn yet and is listed as pending.
+   * - 22
+     - The core's 2f common-mode current reaches VDD through the line's short, -10 to +23 mA at 11.6 GHz, which is volts of ripple behind a bond wire.
+     - serious
+     - 12 pF of cap_cmim at the line's short behind an estimated strap (block ``feed_decap``), and every oscillator bench feeds VDD through a 1 nH, 0.5 ohm fixture.
+     - ``tuning`` prints the ripple at the feed (row feed_ripple, at most 20 mV) and ``stress`` does at the crossings (row crossing_feed_ripple).
+   * - 23
+     - At fast MOS with wcs passives the lowest codes run at 5.06 to 5.19 GHz, and the 4 ns window holds only 19 periods.
+     - serious
+     - A 5 ns window, which holds 20 whole periods down to 4.2 GHz.
+     - A 4.9 GHz tone that the 5 ns window measures and a 4 ns window refuses, in ``tests/test_vcomeas.py``.
+   * - 24
+     - Restart with en_bias still on.
+     - minor
+     - Already handled by case 14.
+     - As case 14.
+   * - 25
+     - The phase-noise estimate leaves out the filter resistor's noise on TAILBIAS and the gate returns' noise.
+     - minor
+     - The estimate adds both FM paths. The gate returns are now 7 kOhm rppd.
+     - Row phase_noise (stretch), taken on the model, which is listed as pending.
+
+Third review
+------------
+
+The revised circuit (PTAT tail with code weighting, self-cascode tail, VOFF
+and VON from a PTAT string, 1.35 pF coupling caps, 7 kOhm gate returns, feed
+decoupling) was read by one reviewer who had no part in it, working by hand
+estimates with no simulation. Each finding was then run on the circuit. Where
+the run did not reproduce a case, the row says so and names the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The band return's PMOS passes VOFF with only VOFF of gate drive (0.44 V at -40 C) under 0.7 V of body bias. The wake-up from power-down did not show it: RETURN was at VOFF by en_core at every corner. But when the code steps from 7 to 0 while the tank runs, the opened units' nodes pump RETURN below 0 V, where it stayed (-0.13 V at slow_cold, -0.24 V at fast_cold) with the nodes near -0.45 V.
+     - serious
+     - An NMOS pass device (1/1 um) on the inverted bit in parallel with the PMOS. The nodes are back above -0.2 V within 30 ns of the step.
+     - ``codestep`` at every corner (row code_step_floor), which misses at -0.42 V on the circuit without the pass device.
+   * - 27
+     - VOFF is PTAT, so at fast_cold the off nodes were estimated to swing down to -0.26 V.
+     - serious (not reproduced)
+     - None. The stress runs at fast_cold read at least -0.09 V, because the node swing is smaller than the estimate.
+     - Rows switch_node_floor (every corner) and crossing_node_floor (crossings), and ``make crossings``, which runs every code there.
+   * - 28
+     - The en_core dip and the bypass release leave millivolts on TAILBIAS, which the 500 kOhm filter holds for microseconds. Runs without the sequencer showed the frequency still 2.1 MHz from its final value at slow_cold, code 0, Vtune 0.6 V, after ready, where the wake-up bench read the drifting value as final.
+     - serious
+     - The filter resistor became 6.5 kOhm of rppd, a 40 ns time constant with its cap and the tail's gates. The residual then relaxes before ready: 0.16 MHz or less at four corners. A core enable on the drain side of the tail was tried as well and settled slower (failure note on the frozen tail bias). The review also found the bias later than the sequencer's 4 cycles: TAILBIAS reached 0.5 % of final 118 ns after en_bias at slow_hot, so en_core now follows en_bias by 5 cycles.
+     - ``wakeup`` at every corner (rows wakeup_time, ready_after_settle), whose segments now last over five filter time constants past the bypass release, and ``biasstart`` (rows bias_start, at most 125 ns, and bias_loop_damping).
+   * - 29
+     - At slow_hot and code 7 the self-cascode and the PMOS copies were estimated to run out of headroom, the copies with 0.03 to 0.13 V.
+     - serious (not reproduced)
+     - None. The copies keep 0.23 V there, and the code weighting compresses from 1.26 to 1.23.
+     - Row startup_target at slow_hot, 3.00 on the schematic with this compression.
+   * - 30
+     - The VOFF and VON string carries the PTAT loop's noise onto the off units, an FM path left out of the phase-noise estimate.
+     - minor
+     - The estimate adds it, with the tail's reference, now filtered only above 4 MHz.
+     - Row phase_noise (stretch), taken on the model, which is listed as pending.

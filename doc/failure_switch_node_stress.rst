@@ -21,9 +21,14 @@ Fix
 
 VOFF was lowered to 0.62 VDD (0.75 V at 1.2 V) by the divider in ``bias``.
 At tt the off node then swings between about 0.15 V and 1.46 V, so its
-junctions stay reverse-biased and the switch stays off. The tuning bench prints the
+junctions stay reverse-biased and the switch stays off. The tuning bench then printed the
 peak as ``switch_node_peak_v``. In ``signoff run signoff/vco.toml`` on the
-schematic it is 1.46 V at tt, 1.49 V at slow_cold, 1.19 V at slow_hot and
+schematic it was 1.46 V at tt, 1.49 V at slow_cold, 1.19 V at slow_hot and
 1.43 V at fast_hot, under the 1.5 V rating but with little room at
 slow_cold, where the swing is largest. The varactor was enlarged after this
 fix, which raised the swing at code 0.
+
+The swing window later replaced this fix. VOFF now comes from a PTAT string
+with no VDD in it, the tail current holds the amplitude, and the tuning bench
+prints the voltage across every band switch and the lowest switch node (see
+the swing window note).

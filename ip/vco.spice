@@ -1,11 +1,13 @@
 .subckt vco VDD VSS VTUNE B0 B1 B2 IBIAS EN_BIAS BIAS_FAST EN_CORE EN_BUF OUTP OUTN
 Xline TA TB VDD VSS tank_line
-Xcore TA TB VTUNE B0 B1 B2 VOFF TAILBIAS EN_CORE VDD VSS vco_core
+Xdecap VDD VSS feed_decap
+Xcore TA TB VTUNE B0 B1 B2 VOFF VON TAILBIAS EN_CORE VDD VSS vco_core
 Xbuf TA TB OUTP OUTN BUFBIAS EN_BUF VDD VSS buffer
-Xbias IBIAS TAILBIAS BUFBIAS VOFF EN_BIAS BIAS_FAST VDD VSS bias
+Xbias IBIAS TAILBIAS BUFBIAS VOFF VON EN_BIAS BIAS_FAST B0 B1 B2 VDD VSS bias
 .ends vco
 
 .include tank_line.spice
+.include feed_decap.spice
 .include vco_core.spice
 .include varactor_pair.spice
 .include band_bank.spice

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module vco_sequencer #(
-  parameter int CORE_CYCLES      = 4,  // en_bias to en_core
+  parameter int CORE_CYCLES      = 5,  // en_bias to en_core, so the PTAT bias has settled
   parameter int BUFFER_CYCLES    = 2,  // en_core to en_buf
   parameter int FAST_HOLD_CYCLES = 2,  // en_buf to bias_fast low
   parameter int READY_CYCLES     = 8   // en_buf to ready

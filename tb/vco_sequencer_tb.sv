@@ -5,7 +5,7 @@
 module vco_sequencer_tb;
 
   localparam real PERIOD           = 25.0;  // 40 MHz
-  localparam int  CORE_CYCLES      = 4;
+  localparam int  CORE_CYCLES      = 5;
   localparam int  BUFFER_CYCLES    = 2;
   localparam int  FAST_HOLD_CYCLES = 2;
   localparam int  READY_CYCLES     = 8;
@@ -309,7 +309,7 @@ module vco_sequencer_tb;
     check_cycle("en_buf rise", rise_cycle[BUFFER], synced + 1 + CORE_CYCLES + BUFFER_CYCLES);
     check_cycle("bias_fast fall", fall_cycle[FAST], rise_cycle[BUFFER] + FAST_HOLD_CYCLES);
     check_cycle("ready rise", rise_cycle[READY], rise_cycle[BUFFER] + READY_CYCLES);
-    check_cycle("ready rise", rise_cycle[READY], synced + 15);
+    check_cycle("ready rise", rise_cycle[READY], synced + 1 + CORE_CYCLES + BUFFER_CYCLES + READY_CYCLES);
     check(ready_time - wake_time >= 16 * PERIOD,
           $sformatf("ready %0.1f ns after wake, under 16 cycles", ready_time - wake_time));
     end_scenario();

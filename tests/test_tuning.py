@@ -29,9 +29,9 @@ def spike(signal, at, value):
     return signal
 
 
-def write_point(path, freq_mhz, amplitude=0.6, idd=8e-3, tank_spike=0.0, sw_a_spike=0.0,
-                sw_b_spike=0.0):
-    early = TIME < 5e-9
+def write_point(path, freq_mhz, amplitude=0.6, idd=8e-3, vdd_dc=1.2, ripple=2e-3, spikes=None,
+                extra=None):
+    early = TIME < 4e-9
     if freq_mhz is None:
         outd = sine(TIME, 5800e6, 0.05) * np.exp(-TIME / 1e-9)
         tankd = 1.4 * outd
@@ -40,24 +40,39 @@ def write_point(path, freq_mhz, amplitude=0.6, idd=8e-3, tank_spike=0.0, sw_a_sp
         outd = np.where(early, sine(TIME, (freq_mhz + 300) * 1e6, 1.5 * amplitude),
                         sine(TIME, freq_mhz * 1e6, amplitude))
         tankd = 1.4 * sine(TIME, freq_mhz * 1e6, amplitude)
-    if tank_spike:
-        tankd = spike(tankd, 1e-9, tank_spike)
-    sw_a = spike(np.full_like(TIME, 0.05), 2e-9, sw_a_spike or 0.05)
-    sw_b = spike(spike(np.full_like(TIME, 0.1), 3e-9, -1.5), 2e-9, sw_b_spike or 0.1)
+
+    # start-up droop on the pin, then a 1 GHz ripple with whole periods in the window
+    vdd = np.where(early, vdd_dc - 0.15, vdd_dc + ripple * np.sin(2 * np.pi * 1e9 * TIME))
+
+    # stress and floor excursions before the window, which must not count
+    columns = {
+        "st_pair_gd": spike(tankd, 2e-9, 2.5),
+        "st_switch_gd": spike(np.full_like(TIME, 0.1), 3e-9, -1.5),
+        "fl_tail": spike(np.full_like(TIME, 0.3), 2e-9, -0.5),
+        "fl_switch": 0.15 + 0.05 * np.cos(2 * np.pi * 1e9 * TIME),
+    }
+    for name, value in (spikes or {}).items():
+        columns[name] = spike(columns[name], 7e-9, value)
+    columns.update(extra or {})
     write_table(path, {"time": TIME, "outd": outd, "tankd": tankd,
-                       "idd": np.where(early, 2.5 * idd, idd), "vdd": np.full_like(TIME, 1.2),
-                       "sw_a": sw_a, "sw_b": sw_b})
+                       "idd": np.where(early, 2.5 * idd, idd), "vdd": vdd, **columns})
 
 
-def write_run(folder, freq, worst=None, swap=False):
+# The runner-up sits at the other end of the sweep from the worst point.
+WORST_SPIKES = {"st_pair_gd": -1.9, "st_switch_gd": 1.31, "fl_tail": 0.05}
+RUNNER_UP_SPIKES = {"st_pair_gd": 1.7, "st_switch_gd": 1.25, "fl_tail": 0.08}
+
+
+def write_run(folder, freq, worst=None, swap=False, options=None):
+    runner_up = {WORST["first"]: WORST["last"], WORST["last"]: WORST["first"]}.get(worst)
     for (code, vtune), value in freq.items():
-        special = (code, vtune) == worst
-        options = {}
-        if special:
-            options = {"amplitude": 0.3, "idd": 9e-3, "tank_spike": -1.9,
-                       "sw_a_spike" if code == 0 else "sw_b_spike": 1.31}
+        point = dict((options or {}).get((code, vtune), {}))
+        if (code, vtune) == worst:
+            point.update(amplitude=0.3, idd=9e-3, spikes=WORST_SPIKES)
+        if (code, vtune) == runner_up:
+            point.update(spikes=RUNNER_UP_SPIKES)
         name_vtune = {200: 1000, 1000: 200}[vtune] if swap else vtune
-        write_point(folder / f"tuning_c{code}_v{name_vtune}.txt", value, **options)
+        write_point(folder / f"tuning_c{code}_v{name_vtune}.txt", value, **point)
     return folder
 
 
@@ -84,18 +99,42 @@ def test_band_plan(tmp_path, order):
     # worst point put first or last
     assert result["swing_mvpp"] == pytest.approx(600, abs=1.5)
     assert result["power_mw"] == pytest.approx(1.2 * 9.0, abs=1e-3)
-    assert result["pair_vgd_peak_v"] == pytest.approx(1.9, abs=1e-6)
-    assert result["switch_node_peak_v"] == pytest.approx(1.31, abs=1e-6)
     assert result["dead_points"] == 0
+
+    # stress by magnitude and floors, worst point against the runner-up
+    assert result["stress_pair_gd_v"] == pytest.approx(1.9, abs=1e-6)
+    assert result["stress_switch_gd_v"] == pytest.approx(1.31, abs=1e-6)
+    assert result["stress_peak_v"] == pytest.approx(1.9, abs=1e-6)
+    assert result["floor_tail_v"] == pytest.approx(0.05, abs=1e-6)
+    assert result["floor_switch_v"] == pytest.approx(0.1, abs=1e-6)
+    assert result["node_floor_v"] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_plain_run(plain):
     result = figures(run_script("tuning.py", plain))
     assert result["overlap_mhz"] == pytest.approx(110, abs=0.2)
     assert result["power_mw"] == pytest.approx(9.6, abs=1e-3)
-    assert result["pair_vgd_peak_v"] == pytest.approx(0.84, abs=1e-3)
-    assert result["switch_node_peak_v"] == pytest.approx(0.1, abs=1e-6)
     assert result["swing_mvpp"] == pytest.approx(1200, abs=1.5)
+    assert result["feed_ripple_mv"] == pytest.approx(2, abs=0.01)
+
+    # excursions before the window do not count
+    assert result["stress_pair_gd_v"] == pytest.approx(0.84, abs=1e-3)
+    assert result["stress_switch_gd_v"] == pytest.approx(0.1, abs=1e-6)
+    assert result["stress_peak_v"] == pytest.approx(0.84, abs=1e-3)
+    assert result["floor_tail_v"] == pytest.approx(0.3, abs=1e-6)
+    assert result["floor_switch_v"] == pytest.approx(0.1, abs=1e-6)
+    assert result["node_floor_v"] == pytest.approx(0.1, abs=1e-6)
+    assert "pair_vgd_peak_v" not in result and "switch_node_peak_v" not in result
+
+
+@pytest.mark.parametrize("ripples", [(6e-3, 9e-3), (9e-3, 6e-3)])
+def test_feed_ripple(tmp_path, ripples):
+    # each point rides on its own DC, far from the nominal 1.2 V and from the other
+    options = {(0, 200): {"vdd_dc": 1.17, "ripple": ripples[0]},
+               (7, 1000): {"vdd_dc": 1.26, "ripple": ripples[1]}}
+    result = figures(run_script("tuning.py", write_run(tmp_path, plan(), options=options)))
+    assert result["feed_ripple_mv"] == pytest.approx(9, abs=0.01)
+    assert result["power_mw"] == pytest.approx(1.26 * 8, abs=1e-3)
 
 
 def test_signoff_dir_is_default(plain):
@@ -138,8 +177,40 @@ def test_missing_file(plain, tmp_path):
 
 def test_missing_column(plain, tmp_path):
     run = copy_run(plain, tmp_path)
-    drop_column(run / "tuning_c2_v200.txt", "sw_b")
-    assert_fails(run_script("tuning.py", run), "missing column sw_b")
+    drop_column(run / "tuning_c2_v200.txt", "vdd")
+    assert_fails(run_script("tuning.py", run), "missing column vdd")
+
+
+@pytest.mark.parametrize("family, names", [("st_", ("st_pair_gd", "st_switch_gd")),
+                                           ("fl_", ("fl_tail", "fl_switch"))])
+def test_missing_family(plain, tmp_path, family, names):
+    run = copy_run(plain, tmp_path)
+    for path in run.iterdir():
+        for name in names:
+            drop_column(path, name)
+    assert_fails(run_script("tuning.py", run), f"tuning_c0_v200.txt: no {family} column")
+
+
+def test_points_disagree_on_columns(plain, tmp_path):
+    run = copy_run(plain, tmp_path)
+    drop_column(run / "tuning_c3_v1000.txt", "fl_switch")
+    assert_fails(run_script("tuning.py", run),
+                 "tuning_c3_v1000.txt: stress and floor columns differ from tuning_c0_v200.txt "
+                 "(missing: fl_switch, extra: none)")
+
+
+def test_extra_column_at_one_point(tmp_path):
+    run = write_run(tmp_path, plan(), options={(7, 200): {"extra": {"st_bank_gd": TIME * 0}}})
+    assert_fails(run_script("tuning.py", run), "(missing: none, extra: st_bank_gd)")
+
+
+@pytest.mark.parametrize("name, message", [("st_Gate", "'st_Gate' cannot name a figure"),
+                                           ("fl_", "'fl_' cannot name a figure"),
+                                           ("st_peak", "stress_peak_v is printed twice")])
+def test_unusable_column_name(tmp_path, name, message):
+    extra = {"extra": {name: TIME * 0}}
+    run = write_run(tmp_path, plan(), options={point: extra for point in plan()})
+    assert_fails(run_script("tuning.py", run), message)
 
 
 def test_text_in_field(plain, tmp_path):
@@ -148,10 +219,17 @@ def test_text_in_field(plain, tmp_path):
     assert_fails(run_script("tuning.py", run), "is not a number")
 
 
+def test_nan_in_stress_column(plain, tmp_path):
+    run = copy_run(plain, tmp_path)
+    replace_field(run / "tuning_c6_v1000.txt", "st_switch_gd", "nan", line=4000)
+    assert_fails(run_script("tuning.py", run),
+                 "tuning_c6_v1000.txt:4001: value 'nan' is not finite")
+
+
 def test_short_row(plain, tmp_path):
     run = copy_run(plain, tmp_path)
     cut_row(run / "tuning_c0_v1000.txt", line=4000)
-    assert_fails(run_script("tuning.py", run), "6 fields where the header has 7")
+    assert_fails(run_script("tuning.py", run), "8 fields where the header has 9")
 
 
 def test_no_folder():

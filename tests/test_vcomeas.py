@@ -38,6 +38,16 @@ def test_odd_numbers_are_refused(tmp_path, text):
         vcomeas.read_table(tmp_path / "odd.txt", ("idd",))
 
 
+def test_column_families_by_prefix(tmp_path):
+    time = np.arange(6) * 1e-9
+    write_table(tmp_path / "a.txt", {"time": time, "st_gd": time + 1, "idd": time * 2,
+                                     "fl_tail": time + 3, "vst_x": time, "st_gs": time + 4})
+    table = vcomeas.read_table(tmp_path / "a.txt", ("idd",), families=("st_", "fl_"))
+    assert list(table.columns) == ["time", "idd", "st_gd", "fl_tail", "st_gs"]
+    assert table["st_gs"] == pytest.approx(time + 4)
+    assert list(vcomeas.read_table(tmp_path / "a.txt", ("idd",)).columns) == ["time", "idd"]
+
+
 def test_ac_file_needs_frequency_first(cases):
     with pytest.raises(MeasurementError, match="expected 'frequency'"):
         vcomeas.read_table(cases / "good.txt", ("idd",), scale="frequency")
@@ -100,6 +110,16 @@ def test_too_few_periods(freq):
         vcomeas.measure_tone(time, sine(time, freq, 0.6), 0, 4e-9)
 
 
+def test_window_holds_20_periods_at_4900_mhz(tmp_path):
+    time = np.arange(0, 10e-9 + 1e-15, 2e-12)
+    write_table(tmp_path / "slow.txt", {"time": time, "outd": sine(time, 4900e6, 0.5)})
+    table = vcomeas.read_table(tmp_path / "slow.txt", ("outd",))
+    assert vcomeas.WINDOW_S == pytest.approx(5e-9)
+    assert vcomeas.final_tone(table).freq / 1e6 == pytest.approx(4900, abs=0.1)
+    with pytest.raises(MeasurementError, match="slow.txt: outd: 19 whole periods"):
+        vcomeas.final_tone(table, span=4e-9)
+
+
 def test_just_enough_periods():
     time = np.arange(0, 4e-9, 1e-12)
     tone = vcomeas.measure_tone(time, sine(time, 5375e6, 0.6), 0, 4e-9)
@@ -118,6 +138,22 @@ def test_time_mean_weights_by_time():
 def test_figures_refuse_nan():
     with pytest.raises(MeasurementError):
         vcomeas.Figures().add("x", float("nan"), ".3f")
+
+
+def test_figures_refuse_a_repeated_name():
+    figures = vcomeas.Figures()
+    figures.add("stress_peak_v", 1.2, ".3f")
+    figures.add("stress_peak", 1.3, ".3f")
+    with pytest.raises(MeasurementError, match="stress_peak_v is printed twice"):
+        figures.add("stress_peak_v", 1.4, ".3f")
+
+
+def test_final_window_helpers():
+    time = np.concatenate((np.linspace(0, 5e-9, 50, endpoint=False), np.linspace(5e-9, 10e-9, 6)))
+    value = np.where(time < 5e-9, 9.0, 1.0 + time * 1e8)
+    assert vcomeas.final_samples(time, value) == pytest.approx(1.0 + np.arange(5, 11) * 0.1)
+    assert vcomeas.final_mean(time, value) == pytest.approx(1.75)
+    assert vcomeas.final_mean(time, value, span=2e-9) == pytest.approx(1.9)
 
 
 def test_run_folder(tmp_path, monkeypatch):

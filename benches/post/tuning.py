@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 
 import vcomeas
@@ -6,32 +7,101 @@ from vcomeas import MeasurementError
 
 CODES = range(8)
 VTUNE_MV = (200, 1000)  # band top, band bottom (the varactor gain is negative)
-COLUMNS = ("outd", "tankd", "idd", "vdd", "sw_a", "sw_b")
+COLUMNS = ("outd", "tankd", "idd", "vdd")
+STRESS = "st_"  # voltage across a thin-oxide device
+FLOOR = "fl_"  # node voltage with a lower limit
+FAMILY_NAME = re.compile(r"[a-z0-9]+(?:_[a-z0-9]+)*")
 BAND_LOW_MHZ = 5725.0
 BAND_HIGH_MHZ = 5875.0
 DEAD_MHZ = -1.0
 FAILED_MHZ = -1000.0
 
 
-def measure(folder):
-    freq = {}
-    swing = {}
-    power = {}
-    pair_peak = switch_peak = float("-inf")
+def label(name):
+    return name.partition("_")[2]
 
-    # POINTS
-    for code in CODES:
-        for vtune in VTUNE_MV:
-            table = vcomeas.read_table(folder / f"tuning_c{code}_v{vtune}.txt", COLUMNS)
+
+def extra_columns(table, reference):
+    names = sorted(name for name in table.columns if name.startswith((STRESS, FLOOR)))
+    for prefix in (STRESS, FLOOR):
+        if not any(name.startswith(prefix) for name in names):
+            raise MeasurementError(f"{table.path}: no {prefix} column")
+    for name in names:
+        if not FAMILY_NAME.fullmatch(label(name)):
+            raise MeasurementError(f"{table.path}: column {name!r} cannot name a figure")
+
+    if reference is not None and names != reference[1]:
+        missing = sorted(set(reference[1]) - set(names))
+        extra = sorted(set(names) - set(reference[1]))
+        raise MeasurementError(
+            f"{table.path}: stress and floor columns differ from {reference[0].name} "
+            f"(missing: {', '.join(missing) or 'none'}, extra: {', '.join(extra) or 'none'})")
+    return names
+
+
+class Points:
+    def __init__(self):
+        self.freq = {}  # MHz, None when dead
+        self.swing = {}  # mVpp
+        self.power = {}  # mW
+        self.ripple = {}  # mV peak at the VDD pin
+        self.stress = {}  # V, largest magnitude of each device voltage
+        self.floor = {}  # V, lowest value of each node
+
+
+def collect(folder, prefix, codes, vtunes):
+    points = Points()
+    reference = None
+    for code in codes:
+        for vtune in vtunes:
+            table = vcomeas.read_table(folder / f"{prefix}_c{code}_v{vtune}.txt", COLUMNS,
+                                       families=(STRESS, FLOOR))
+            names = extra_columns(table, reference)
+            reference = reference or (table.path, names)
+
             time = table["time"]
             tone = vcomeas.final_tone(table)
-            freq[code, vtune] = None if tone.dead else tone.freq / 1e6
-            swing[code, vtune] = tone.swing * 1e3
-            supply = table["vdd"] * table["idd"]
-            power[code, vtune] = vcomeas.time_mean(
-                time, supply, time[-1] - vcomeas.WINDOW_S, time[-1]) * 1e3
-            pair_peak = max(pair_peak, abs(table["tankd"]).max())
-            switch_peak = max(switch_peak, table["sw_a"].max(), table["sw_b"].max())
+            points.freq[code, vtune] = None if tone.dead else tone.freq / 1e6
+            points.swing[code, vtune] = tone.swing * 1e3
+            points.power[code, vtune] = vcomeas.final_mean(time, table["vdd"] * table["idd"]) * 1e3
+            feed = vcomeas.final_samples(time, table["vdd"])
+            points.ripple[code, vtune] = abs(
+                feed - vcomeas.final_mean(time, table["vdd"])).max() * 1e3
+
+            # Stress and floors count only after start-up, over the frequency window.
+            for name in names:
+                values = vcomeas.final_samples(time, table[name])
+                key = label(name)
+                if name.startswith(STRESS):
+                    points.stress[key] = max(points.stress.get(key, 0.0), abs(values).max())
+                else:
+                    points.floor[key] = min(points.floor.get(key, float("inf")), values.min())
+    return points
+
+
+def add_points(figures, points):
+    for (code, vtune), value in points.freq.items():
+        figures.add(f"f_c{code}_v{vtune}_mhz", DEAD_MHZ if value is None else value, ".4f")
+    for (code, vtune), value in points.swing.items():
+        figures.add(f"swing_c{code}_v{vtune}_mvpp", value, ".2f")
+
+
+def add_window(figures, points):
+    figures.add("swing_mvpp", min(points.swing.values()), ".2f")
+    figures.add("power_mw", max(points.power.values()), ".4f")
+    figures.add("feed_ripple_mv", max(points.ripple.values()), ".3f")
+    for key, value in points.stress.items():
+        figures.add(f"stress_{key}_v", value, ".4f")
+    for key, value in points.floor.items():
+        figures.add(f"floor_{key}_v", value, ".4f")
+    figures.add("stress_peak_v", max(points.stress.values()), ".4f")
+    figures.add("node_floor_v", min(points.floor.values()), ".4f")
+    figures.add("dead_points", sum(value is None for value in points.freq.values()), "d")
+
+
+def measure(folder):
+    points = collect(folder, "tuning", CODES, VTUNE_MV)
+    freq = points.freq
 
     live = [value for value in freq.values() if value is not None]
     dead = len(freq) - len(live)
@@ -55,21 +125,11 @@ def measure(folder):
         overlap = min(top[code + 1] - bottom[code] for code in CODES[:-1])
 
     figures = vcomeas.Figures()
-    for code in CODES:
-        for vtune in VTUNE_MV:
-            value = freq[code, vtune]
-            figures.add(f"f_c{code}_v{vtune}_mhz", DEAD_MHZ if value is None else value, ".4f")
-    for code in CODES:
-        for vtune in VTUNE_MV:
-            figures.add(f"swing_c{code}_v{vtune}_mvpp", swing[code, vtune], ".2f")
+    add_points(figures, points)
     figures.add("bracket_mhz", bracket, ".4f")
     figures.add("band_margin_mhz", band_margin, ".4f")
     figures.add("overlap_mhz", overlap, ".4f")
-    figures.add("swing_mvpp", min(swing.values()), ".2f")
-    figures.add("power_mw", max(power.values()), ".4f")
-    figures.add("pair_vgd_peak_v", pair_peak, ".4f")
-    figures.add("switch_node_peak_v", switch_peak, ".4f")
-    figures.add("dead_points", dead, "d")
+    add_window(figures, points)
     return figures
 
 

@@ -10,7 +10,7 @@ import numpy as np
 MIN_ROWS = 5
 MIN_PERIODS = 20
 MIN_SWING_V = 0.2
-WINDOW_S = 4e-9
+WINDOW_S = 5e-9  # 21 rising edges down to 4.2 GHz
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NUMBER_CHARACTERS = re.compile(r"[0-9eE+\-.\s]*")
@@ -32,7 +32,7 @@ class Table:
         return self.columns[name]
 
 
-def read_table(path, columns, scale="time"):
+def read_table(path, columns, scale="time", families=()):
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -82,6 +82,7 @@ def read_table(path, columns, scale="time"):
         raise MeasurementError(f"{path}:{rows[steps[0] + 1][0]}: {scale} does not increase")
 
     wanted = [scale] + [name for name in columns if name != scale]
+    wanted += [name for name in names if name.startswith(tuple(families)) and name not in wanted]
     return Table(path, {name: values[:, names.index(name)] for name in wanted})
 
 
@@ -151,6 +152,14 @@ def time_mean(t, x, start, stop):
     return float(np.trapezoid(np.interp(grid, t, x), grid) / (stop - start))
 
 
+def final_mean(t, x, span=WINDOW_S):
+    return time_mean(t, x, t[-1] - span, t[-1])
+
+
+def final_samples(t, x, span=WINDOW_S):
+    return x[t >= t[-1] - span]
+
+
 # SCRIPT FRAME
 
 class Figures:
@@ -158,6 +167,8 @@ class Figures:
         self.lines = []
 
     def add(self, name, value, form):
+        if any(line.startswith(f"{name} = ") for line in self.lines):
+            raise MeasurementError(f"{name} is printed twice")
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
         self.lines.append(f"{name} = {value:{form}}")

@@ -6,8 +6,12 @@ import numpy as np
 import vcomeas
 from vcomeas import MeasurementError
 
+RUNS = ("c0_v600", "c7_v1000")
 COLUMNS = ("outd", "tankd", "tailbias", "en_core", "ready", "ikick", "vdd")
+MIN_RUN_S = 250e-9  # past en_core, five of the slowest time constants
+READY_GUARD_S = 1e-9
 FINAL_PERIODS = 20
+ERROR_AT_S = 200e-9
 FREQ_TOLERANCE_HZ = 1e6
 AMP_TOLERANCE_DB = 1.0
 KICK_FRACTION = 0.01
@@ -16,14 +20,55 @@ KICK_FLOOR_A = 1e-9  # below this ikick is leakage, not a kick
 KICK_LIMIT_V = 1e-3  # the wake-up row starts from at most 1 mV
 DIP_SPAN_S = 100e-9
 NEVER_NS = 1e6
+FAILED_MHZ = 1e6
+FORMS = {"t_core_ns": ".3f", "t_ready_ns": ".3f", "final_freq_mhz": ".4f", "final_amp_mv": ".2f",
+         "settle_ns": ".3f", "ready_margin_ns": ".3f", "kick_mv": ".4f", "tailbias_dip_mv": ".3f",
+         "freq_error_200ns_mhz": ".4f"}
+
+
+def logic_edges(table, name, rising=True):
+    return vcomeas.crossings(table["time"], table[name] - table["vdd"] / 2, rising)
 
 
 def logic_rise(table, name):
-    level = table[name] - table["vdd"] / 2
-    edges = vcomeas.crossings(table["time"], level)
+    edges = logic_edges(table, name)
     if not len(edges):
         raise MeasurementError(f"{table.path}: {name} never rises")
     return float(edges[0])
+
+
+def edge_summary(name, rises, falls):
+    def times(edges):
+        return ", ".join(f"{edge * 1e9:.3f}" for edge in edges) + " ns"
+
+    text = f"{name} rises at {times(rises)}" if len(rises) else f"{name} never rises"
+    return text + (f" and falls at {times(falls)}" if len(falls) else " and never falls")
+
+
+def split_run(table):
+    core_rises, core_falls = logic_edges(table, "en_core"), logic_edges(table, "en_core", False)
+    ready_rises, ready_falls = logic_edges(table, "ready"), logic_edges(table, "ready", False)
+    found = (f"{edge_summary('en_core', core_rises, core_falls)}, "
+             f"{edge_summary('ready', ready_rises, ready_falls)}")
+    if len(core_rises) != 2 or len(ready_rises) != 2 or not len(core_falls) or not len(ready_falls):
+        raise MeasurementError(
+            f"{table.path}: {found}, where two wake-ups need exactly two rises of each "
+            "with a fall of each between them")
+    order = [core_rises[0], ready_rises[0], ready_falls[0], core_falls[0], core_rises[1],
+             ready_rises[1]]
+    if np.any(np.diff(order) <= 0):
+        raise MeasurementError(
+            f"{table.path}: {found}, where two wake-ups need en_core and ready to rise, ready "
+            "and en_core to fall, and en_core and ready to rise again, in that order")
+
+    # The first wake-up stops just short of ready's fall, so that its final state is the fully-on
+    # one. The second starts halfway through the off time, after the first tank has rung down
+    # and after the negative kick from en_core's fall.
+    time = table["time"]
+    keeps = (time < ready_falls[0] - READY_GUARD_S, time > (core_falls[0] + core_rises[1]) / 2)
+    return [vcomeas.Table(f"{table.path}, wake-up {run}",
+                          {name: values[keep] for name, values in table.columns.items()})
+            for run, keep in zip(RUNS, keeps)]
 
 
 def final_state(time, outd, rises):
@@ -31,7 +76,7 @@ def final_state(time, outd, rises):
         swing = np.ptp(outd[time >= time[-1] - vcomeas.WINDOW_S])
         if swing < vcomeas.MIN_SWING_V:
             return None, swing / 2
-        raise MeasurementError(f"fewer than {FINAL_PERIODS} periods of outd in the run")
+        raise MeasurementError(f"fewer than {FINAL_PERIODS} periods of outd in the segment")
 
     start, stop = rises[-FINAL_PERIODS - 1], rises[-1]
     swing = np.ptp(outd[(time >= start) & (time <= stop)])
@@ -69,65 +114,97 @@ def settle_time(time, outd, rises, final_freq, final_amp):
     return float(settle)
 
 
-def measure(folder):
-    table = vcomeas.read_table(folder / "wakeup.txt", COLUMNS)
+def freq_error(rises, t_core, final_freq):
+    # A dead run, or one without 20 periods by then, gets an error that no limit passes.
+    before = np.flatnonzero(rises <= t_core + ERROR_AT_S)
+    if final_freq is None or len(before) <= FINAL_PERIODS:
+        return FAILED_MHZ
+    last = before[-1]
+    freq = FINAL_PERIODS / (rises[last] - rises[last - FINAL_PERIODS])
+    return (freq - final_freq) / 1e6
+
+
+def measure_run(table):
+    label = table.path
     time, outd, tailbias = table["time"], table["outd"], table["tailbias"]
 
     # ENABLE AND READY
     t_core = logic_rise(table, "en_core")
     t_ready = logic_rise(table, "ready")
+    if time[-1] - t_core < MIN_RUN_S:
+        raise MeasurementError(
+            f"{label}: segment ends {(time[-1] - t_core) * 1e9:.3f} ns after en_core, "
+            f"at least {MIN_RUN_S * 1e9:g} ns needed")
 
     # SETTLING
     rises = vcomeas.crossings(time, outd)
     try:
         final_freq, final_amp = final_state(time, outd, rises)
     except MeasurementError as error:
-        raise MeasurementError(f"{table.path}: {error}") from None
+        raise MeasurementError(f"{label}: {error}") from None
     settle = None
     if final_freq is not None:
         settle = settle_time(time, outd, rises, final_freq, final_amp)
     if settle is not None and settle < t_core:
         raise MeasurementError(
-            f"{table.path}: outd settled at {settle * 1e9:.3f} ns, "
+            f"{label}: outd settled at {settle * 1e9:.3f} ns, "
             f"before en_core rose at {t_core * 1e9:.3f} ns")
 
     # KICK
     kick_current = abs(table["ikick"])
     if kick_current.max() <= KICK_FLOOR_A:
-        raise MeasurementError(f"{table.path}: no kick in ikick")
+        raise MeasurementError(f"{label}: no kick in ikick")
     kick = np.flatnonzero(kick_current > KICK_FRACTION * kick_current.max())
 
     # A standing current through the kick path would stretch the kick over the whole run.
     if kick[0] == 0 or kick[-1] == len(time) - 1:
         raise MeasurementError(
-            f"{table.path}: ikick is above {KICK_FRACTION:.0%} of its peak at the start or "
-            "end of the run, so the kick cannot be told apart")
+            f"{label}: ikick is above {KICK_FRACTION:.0%} of its peak at the start or "
+            "end of the segment, so the kick cannot be told apart")
     during = (time >= time[kick[0]]) & (time <= time[kick[-1]] + KICK_TAIL_S)
     kick_v = abs(table["tankd"][during]).max()
 
     # TAIL BIAS DIP
-    if t_core + DIP_SPAN_S > time[-1]:
-        raise MeasurementError(f"{table.path}: run ends within {DIP_SPAN_S * 1e9:g} ns of en_core")
     before = tailbias[np.searchsorted(time, t_core, side="right") - 1]
     after = tailbias[(time >= t_core) & (time <= t_core + DIP_SPAN_S)]
     dip_v = before - after.min()
 
-    figures = vcomeas.Figures()
-    figures.add("t_core_ns", t_core * 1e9, ".3f")
-    figures.add("t_ready_ns", t_ready * 1e9, ".3f")
-    figures.add("final_freq_mhz", -1.0 if final_freq is None else final_freq / 1e6, ".4f")
-    figures.add("final_amp_mv", final_amp * 1e3, ".2f")
     if kick_v > KICK_LIMIT_V:
-        print(f"kick of {kick_v * 1e3:.3f} mV is over {KICK_LIMIT_V * 1e3:g} mV, so the settling "
-              "time does not answer the wake-up row", file=sys.stderr)
+        print(f"{label}: kick of {kick_v * 1e3:.3f} mV is over {KICK_LIMIT_V * 1e3:g} mV, so the "
+              "settling time does not answer the wake-up row", file=sys.stderr)
     if settle is None or kick_v > KICK_LIMIT_V:
-        figures.add("settle_ns", NEVER_NS, ".3f")
-        figures.add("ready_margin_ns", -NEVER_NS, ".3f")
+        settle_ns, margin_ns = NEVER_NS, -NEVER_NS
     else:
-        figures.add("settle_ns", (settle - t_core) * 1e9, ".3f")
-        figures.add("ready_margin_ns", (t_ready - settle) * 1e9, ".3f")
-    figures.add("kick_mv", kick_v * 1e3, ".4f")
-    figures.add("tailbias_dip_mv", dip_v * 1e3, ".3f")
+        settle_ns, margin_ns = (settle - t_core) * 1e9, (t_ready - settle) * 1e9
+    return {"t_core_ns": t_core * 1e9,
+            "t_ready_ns": t_ready * 1e9,
+            "final_freq_mhz": -1.0 if final_freq is None else final_freq / 1e6,
+            "final_amp_mv": final_amp * 1e3,
+            "settle_ns": settle_ns,
+            "ready_margin_ns": margin_ns,
+            "kick_mv": kick_v * 1e3,
+            "tailbias_dip_mv": dip_v * 1e3,
+            "freq_error_200ns_mhz": freq_error(rises, t_core, final_freq)}
+
+
+def measure(folder):
+    table = vcomeas.read_table(folder / "wakeup.txt", COLUMNS)
+    results = [measure_run(segment) for segment in split_run(table)]
+
+    figures = vcomeas.Figures()
+    for run, result in zip(RUNS, results):
+        for name, value in result.items():
+            figures.add(f"{name}_{run}", value, FORMS[name])
+
+    # WORST RUN
+    def worst(name, choose, **options):
+        figures.add(name, choose((result[name] for result in results), **options), FORMS[name])
+
+    worst("settle_ns", max)
+    worst("ready_margin_ns", min)
+    worst("kick_mv", max)
+    worst("tailbias_dip_mv", max)
+    worst("freq_error_200ns_mhz", max, key=abs)
     return figures
 
 
