@@ -73,7 +73,7 @@ def main(build, target):
 
     text = ["Crossings", "=========", "",
             "These are the figures of ``make crossings``, which runs the benches of",
-            "``signoff/vco_crossings.toml`` on the schematic at the crossings that the",
+            "``signoff/vco_crossings.toml`` on the extracted core at the crossings that the",
             "specification's ranges allow, outside CI. The file is written by",
             "``benches/crossings.py`` from that run on the sources of the commit that last",
             "changed it. A bench that stopped is listed with its message.", "",

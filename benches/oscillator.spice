@@ -57,22 +57,25 @@ Bidd idd 0 v=-i(vsupply)
 Bibias ibias_pin 0 v=i(vibias)
 
 * DEVICE STRESS
+* vco_core is simulated as extracted, whose inner nets are flat (xvar_ga for
+* xvar.ga), so the probes use those names. The probed band units carry their
+* names as labels in the layout.
 Bst_pair_gd st_pair_gd 0 v=v(xdut.ta)-v(xdut.tb)
 Bst_pair_a st_pair_a 0 v=v(xdut.ta)-v(xdut.xcore.tail)
 Bst_pair_b st_pair_b 0 v=v(xdut.tb)-v(xdut.xcore.tail)
 Bst_tail_ds st_tail_ds 0 v=v(xdut.xcore.tail)-v(xdut.xcore.tsrc)
 Bst_tail_gd st_tail_gd 0 v=v(xdut.xcore.tail)-v(xdut.tailbias)
-Bst_var_a st_var_a 0 v=v(xdut.xcore.xvar.ga)-v(vtune)
-Bst_var_b st_var_b 0 v=v(xdut.xcore.xvar.gb)-v(vtune)
-Bst_sw0_ga st_sw0_ga 0 v=v(xdut.xcore.xbank.xu0.a)-v(b0)
-Bst_sw0_gb st_sw0_gb 0 v=v(xdut.xcore.xbank.xu0.b)-v(b0)
-Bst_sw0_ds st_sw0_ds 0 v=v(xdut.xcore.xbank.xu0.a)-v(xdut.xcore.xbank.xu0.b)
-Bst_sw1_ga st_sw1_ga 0 v=v(xdut.xcore.xbank.xu1a.a)-v(b1)
-Bst_sw1_gb st_sw1_gb 0 v=v(xdut.xcore.xbank.xu1a.b)-v(b1)
-Bst_sw1_ds st_sw1_ds 0 v=v(xdut.xcore.xbank.xu1a.a)-v(xdut.xcore.xbank.xu1a.b)
-Bst_sw2_ga st_sw2_ga 0 v=v(xdut.xcore.xbank.xu2a.a)-v(b2)
-Bst_sw2_gb st_sw2_gb 0 v=v(xdut.xcore.xbank.xu2a.b)-v(b2)
-Bst_sw2_ds st_sw2_ds 0 v=v(xdut.xcore.xbank.xu2a.a)-v(xdut.xcore.xbank.xu2a.b)
+Bst_var_a st_var_a 0 v=v(xdut.xcore.xvar_ga)-v(vtune)
+Bst_var_b st_var_b 0 v=v(xdut.xcore.xvar_gb)-v(vtune)
+Bst_sw0_ga st_sw0_ga 0 v=v(xdut.xcore.xbank_xu0_a)-v(b0)
+Bst_sw0_gb st_sw0_gb 0 v=v(xdut.xcore.xbank_xu0_b)-v(b0)
+Bst_sw0_ds st_sw0_ds 0 v=v(xdut.xcore.xbank_xu0_a)-v(xdut.xcore.xbank_xu0_b)
+Bst_sw1_ga st_sw1_ga 0 v=v(xdut.xcore.xbank_xu1a_a)-v(b1)
+Bst_sw1_gb st_sw1_gb 0 v=v(xdut.xcore.xbank_xu1a_b)-v(b1)
+Bst_sw1_ds st_sw1_ds 0 v=v(xdut.xcore.xbank_xu1a_a)-v(xdut.xcore.xbank_xu1a_b)
+Bst_sw2_ga st_sw2_ga 0 v=v(xdut.xcore.xbank_xu2a_a)-v(b2)
+Bst_sw2_gb st_sw2_gb 0 v=v(xdut.xcore.xbank_xu2a_b)-v(b2)
+Bst_sw2_ds st_sw2_ds 0 v=v(xdut.xcore.xbank_xu2a_a)-v(xdut.xcore.xbank_xu2a_b)
 Bst_buf_gs_p st_buf_gs_p 0 v=v(xdut.ta)-v(outp)
 Bst_buf_gs_n st_buf_gs_n 0 v=v(xdut.tb)-v(outn)
 Bst_buf_gd_p st_buf_gd_p 0 v=v(xdut.ta)-v(vdd)
@@ -83,12 +86,12 @@ Bst_sink_p st_sink_p 0 v=v(outp)-v(xdut.xbuf.sp)
 Bst_sink_n st_sink_n 0 v=v(outn)-v(xdut.xbuf.sn)
 
 * JUNCTION FLOORS
-Bfl_sw0_a fl_sw0_a 0 v=v(xdut.xcore.xbank.xu0.a)
-Bfl_sw0_b fl_sw0_b 0 v=v(xdut.xcore.xbank.xu0.b)
-Bfl_sw1_a fl_sw1_a 0 v=v(xdut.xcore.xbank.xu1a.a)
-Bfl_sw1_b fl_sw1_b 0 v=v(xdut.xcore.xbank.xu1a.b)
-Bfl_sw2_a fl_sw2_a 0 v=v(xdut.xcore.xbank.xu2a.a)
-Bfl_sw2_b fl_sw2_b 0 v=v(xdut.xcore.xbank.xu2a.b)
+Bfl_sw0_a fl_sw0_a 0 v=v(xdut.xcore.xbank_xu0_a)
+Bfl_sw0_b fl_sw0_b 0 v=v(xdut.xcore.xbank_xu0_b)
+Bfl_sw1_a fl_sw1_a 0 v=v(xdut.xcore.xbank_xu1a_a)
+Bfl_sw1_b fl_sw1_b 0 v=v(xdut.xcore.xbank_xu1a_b)
+Bfl_sw2_a fl_sw2_a 0 v=v(xdut.xcore.xbank_xu2a_a)
+Bfl_sw2_b fl_sw2_b 0 v=v(xdut.xcore.xbank_xu2a_b)
 
 .save outd tankd idd vdd ibias_pin st_pair_gd st_pair_a st_pair_b st_tail_ds st_tail_gd st_var_a st_var_b
 .save st_sw0_ga st_sw0_gb st_sw0_ds st_sw1_ga st_sw1_gb st_sw1_ds st_sw2_ga st_sw2_gb st_sw2_ds

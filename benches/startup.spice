@@ -48,8 +48,12 @@ Voffb vdd offb dc 0 ac 0.5
 Xline la lb vdd 0 tank_line
 Xbuf ba bb outp outn bufbias en_buf vdd 0 buffer
 Xload outp outn 0 mixer_load
-Xcoreon ona onb vtune b0 b1 b2 voff von tailbias en_on vdd 0 vco_core
-Xcoreoff offa offb vtune b0 b1 b2 voff von tailbias en_off vdd 0 vco_core
+* Each core sits behind the wiring estimate that the layout script writes,
+* so its series resistance counts against the margin.
+Xwireon ona onb onta ontb core_wiring
+Xcoreon onta ontb vtune b0 b1 b2 voff von tailbias en_on vdd 0 vco_core
+Xwireoff offa offb offta offtb core_wiring
+Xcoreoff offta offtb vtune b0 b1 b2 voff von tailbias en_off vdd 0 vco_core
 
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@ Crossings
 =========
 
 These are the figures of ``make crossings``, which runs the benches of
-``signoff/vco_crossings.toml`` on the schematic at the crossings that the
+``signoff/vco_crossings.toml`` on the extracted core at the crossings that the
 specification's ranges allow, outside CI. The file is written by
 ``benches/crossings.py`` from that run on the sources of the commit that last
 changed it. A bench that stopped is listed with its message.
@@ -21,67 +21,73 @@ held to its limit at every crossing.
      - Value at each crossing
    * - oscillates_typical
      - at least 0 MHz
-     - fast_cold: 257.4270 (met); fast_hot_low: 230.9886 (met); slow_bcs: 103.6986 (met); fast_wcs: 300.8801 (met)
+     - fast_cold: 211.9160 (met); fast_hot_low: 190.0244 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
    * - oscillates
      - at least 0 MHz
-     - fast_cold: 257.4270 (met); fast_hot_low: 230.9886 (met); slow_bcs: 103.6986 (met); fast_wcs: 300.8801 (met)
+     - fast_cold: 211.9160 (met); fast_hot_low: 190.0244 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
    * - band_coverage
      - at least 0 MHz
-     - fast_cold: 101.2974 (met); fast_hot_low: 98.9715 (met); slow_bcs: 103.6986 (met); fast_wcs: 126.1923 (met)
+     - fast_cold: 99.2350 (met); fast_hot_low: 70.7276 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
    * - band_coverage_mismatch
      - at least 0 MHz
-     - fast_cold: 101.2974 (met); fast_hot_low: 98.9715 (met); slow_bcs: 103.6986 (met); fast_wcs: 126.1923 (met)
+     - fast_cold: 99.2350 (met); fast_hot_low: 70.7276 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
    * - code_overlap
      - at least 0 MHz
-     - fast_cold: 328.7435 (met); fast_hot_low: 293.3776 (met); slow_bcs: 329.2409 (met); fast_wcs: 325.9152 (met)
+     - fast_cold: 307.1051 (met); fast_hot_low: 277.3810 (met); slow_bcs: 305.7755 (met); fast_wcs: 311.2554 (met)
    * - output_swing
      - at least 400 mV
-     - fast_cold: 1677.92 (met); fast_hot_low: 1372.84 (met); slow_bcs: 1285.44 (met); fast_wcs: 1435.68 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
    * - output_swing_target
      - at least 500 mV
-     - fast_cold: 1677.92 (met); fast_hot_low: 1372.84 (met); slow_bcs: 1285.44 (met); fast_wcs: 1435.68 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
    * - startup_margin
      - at least 2
-     - fast_cold: 5.9679 (met); fast_hot_low: 3.9502 (met); slow_bcs: 3.7915 (met); fast_wcs: 4.5586 (met)
+     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
    * - startup_margin_mismatch
      - at least 2
-     - fast_cold: 5.9679 (met); fast_hot_low: 3.9502 (met); slow_bcs: 3.7915 (met); fast_wcs: 4.5586 (met)
+     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
    * - startup_target
      - at least 2.5
-     - fast_cold: 5.9679 (met); fast_hot_low: 3.9502 (met); slow_bcs: 3.7915 (met); fast_wcs: 4.5586 (met)
+     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
    * - wakeup_time
      - at most 200 ns
-     - logic_low: 98.143 (met); logic_high: 111.294 (met)
+     - logic_low: 95.989 (met); logic_high: 91.659 (met)
    * - powerdown_current
      - at most 1 uA
-     - fast_cold: 0.0108 (met); fast_hot_low: 0.3137 (met); slow_bcs: 0.0101 (met); fast_wcs: 0.0108 (met)
+     - fast_cold: 0.0106 (met); fast_hot_low: 0.3135 (met); slow_bcs: 0.0100 (met); fast_wcs: 0.0106 (met)
    * - supply_power
      - at most 12 mW
-     - fast_cold: 9.6747 (met); fast_hot_low: 9.1419 (met); slow_bcs: 8.3388 (met); fast_wcs: 8.7774 (met)
+     - fast_cold: 9.6857 (met); fast_hot_low: 9.1469 (met); slow_bcs: 8.3582 (met); fast_wcs: 8.7915 (met)
    * - ready_after_settle
      - at least 0 ns
-     - logic_low: 151.289 (met); logic_high: 138.509 (met)
+     - logic_low: 153.325 (met); logic_high: 158.103 (met)
    * - device_stress
      - at most 1.5 V
-     - fast_cold: 1.3760 (met); fast_hot_low: 1.3008 (met); slow_bcs: 1.3206 (met); fast_wcs: 1.3086 (met)
+     - fast_cold: 1.3955 (met); fast_hot_low: 1.3023 (met); slow_bcs: 1.3218 (met); fast_wcs: 1.3189 (met)
    * - switch_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0908 (met); fast_hot_low: 0.0273 (met); slow_bcs: 0.0473 (met); fast_wcs: -0.0423 (met)
+     - fast_cold: -0.0233 (met); fast_hot_low: 0.0704 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0079 (met)
    * - feed_ripple
      - at most 20 mV
-     - fast_cold: 9.137 (met); fast_hot_low: 5.979 (met); slow_bcs: 6.901 (met); fast_wcs: 8.261 (met)
+     - fast_cold: 6.058 (met); fast_hot_low: 4.036 (met); slow_bcs: 4.664 (met); fast_wcs: 5.541 (met)
    * - crossing_stress
      - at most 1.5 V
-     - fast_cold: 1.3747 (met); fast_hot_low: 1.3008 (met); slow_bcs: 1.3206 (met); fast_wcs: 1.3086 (met)
+     - fast_cold: 1.3955 (met); fast_hot_low: 1.3023 (met); slow_bcs: 1.3218 (met); fast_wcs: 1.3189 (met)
    * - crossing_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0908 (met); fast_hot_low: 0.0273 (met); slow_bcs: 0.0525 (met); fast_wcs: -0.0423 (met)
+     - fast_cold: -0.0233 (met); fast_hot_low: 0.0704 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0079 (met)
    * - crossing_feed_ripple
      - at most 20 mV
-     - fast_cold: 9.137 (met); fast_hot_low: 5.979 (met); slow_bcs: 6.901 (met); fast_wcs: 8.261 (met)
+     - fast_cold: 6.058 (met); fast_hot_low: 3.932 (met); slow_bcs: 4.664 (met); fast_wcs: 5.423 (met)
    * - crossing_output_swing
      - at least 400 mV
-     - fast_cold: 1677.92 (met); fast_hot_low: 1372.84 (met); slow_bcs: 1285.44 (met); fast_wcs: 1435.68 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
+   * - crossing_top_code
+     - at least 5875 MHz
+     - fast_cold: 6086.9160 (met); fast_hot_low: 6082.7093 (met); slow_bcs: 6220.3590 (met); fast_wcs: 5960.9465 (met)
+   * - crossing_bottom_code
+     - at most 5725 MHz
+     - fast_cold: 5508.6146 (met); fast_hot_low: 5534.9756 (met); slow_bcs: 5642.4455 (met); fast_wcs: 5336.1164 (met)
 
 Bench stress
 ------------
@@ -95,220 +101,220 @@ Bench stress
      - slow_bcs
      - fast_wcs
    * - f_c0_v200_mhz
-     - 6338.7282
-     - 6341.7148
-     - 6529.2424
-     - 6175.8801
+     - 6086.9160
+     - 6082.7093
+     - 6220.3590
+     - 5960.9465
    * - f_c0_v1000_mhz
-     - 5899.4069
-     - 5940.5915
-     - 6077.6828
-     - 5723.3941
+     - 5722.5687
+     - 5752.7841
+     - 5855.2653
+     - 5579.6699
    * - f_c7_v200_mhz
-     - 5851.0095
-     - 5845.3004
-     - 6009.7398
-     - 5626.5878
+     - 5844.3723
+     - 5841.5657
+     - 5976.3577
+     - 5679.8599
    * - f_c7_v1000_mhz
-     - 5467.5730
-     - 5494.0114
-     - 5621.3014
-     - 5238.3841
+     - 5508.6146
+     - 5534.9756
+     - 5642.4455
+     - 5336.1164
    * - swing_c0_v200_mvpp
-     - 1735.05
-     - 1471.61
-     - 1382.55
-     - 1571.45
+     - 1713.39
+     - 1418.84
+     - 1334.74
+     - 1518.15
    * - swing_c0_v1000_mvpp
-     - 1677.92
-     - 1372.84
-     - 1285.44
-     - 1435.68
+     - 1622.85
+     - 1310.37
+     - 1242.25
+     - 1383.38
    * - swing_c7_v200_mvpp
-     - 1814.73
-     - 1517.36
-     - 1409.33
-     - 1603.62
+     - 1825.14
+     - 1519.85
+     - 1408.39
+     - 1641.24
    * - swing_c7_v1000_mvpp
-     - 1789.49
-     - 1438.91
-     - 1308.00
-     - 1482.81
+     - 1788.79
+     - 1438.39
+     - 1321.49
+     - 1519.97
    * - swing_mvpp
-     - 1677.92
-     - 1372.84
-     - 1285.44
-     - 1435.68
+     - 1622.85
+     - 1310.37
+     - 1242.25
+     - 1383.38
    * - power_mw
-     - 9.6747
-     - 9.1419
-     - 8.3388
-     - 8.7774
+     - 9.6857
+     - 9.1469
+     - 8.3582
+     - 8.7915
    * - feed_ripple_mv
-     - 9.137
-     - 5.979
-     - 6.901
-     - 8.261
+     - 6.058
+     - 3.932
+     - 4.664
+     - 5.423
    * - stress_buf_ds_n_v
-     - 1.0921
-     - 0.9359
-     - 0.9667
-     - 1.0397
+     - 1.0826
+     - 0.9311
+     - 0.9657
+     - 1.0419
    * - stress_buf_ds_p_v
-     - 1.0927
-     - 0.9357
-     - 0.9664
-     - 1.0398
+     - 1.0829
+     - 0.9308
+     - 0.9655
+     - 1.0418
    * - stress_buf_gd_n_v
-     - 0.9081
-     - 0.7196
-     - 0.7266
-     - 0.7013
+     - 0.8663
+     - 0.6982
+     - 0.6776
+     - 0.6902
    * - stress_buf_gd_p_v
-     - 0.9080
-     - 0.7194
-     - 0.7229
-     - 0.7013
+     - 0.8653
+     - 0.6975
+     - 0.6773
+     - 0.6896
    * - stress_buf_gs_n_v
-     - 0.9932
-     - 0.8726
-     - 0.9660
-     - 0.9123
+     - 0.9644
+     - 0.8572
+     - 0.9360
+     - 0.9006
    * - stress_buf_gs_p_v
-     - 0.9932
-     - 0.8719
-     - 0.9653
-     - 0.9118
+     - 0.9639
+     - 0.8570
+     - 0.9361
+     - 0.9005
    * - stress_pair_a_v
-     - 1.3746
-     - 1.1795
-     - 1.2444
-     - 1.1332
+     - 1.3946
+     - 1.1862
+     - 1.2032
+     - 1.1467
    * - stress_pair_b_v
-     - 1.3747
-     - 1.1787
-     - 1.2439
-     - 1.1330
+     - 1.3955
+     - 1.1872
+     - 1.2040
+     - 1.1474
    * - stress_pair_gd_v
-     - 1.3642
-     - 1.1617
-     - 1.2277
-     - 1.1242
+     - 1.3856
+     - 1.1661
+     - 1.1841
+     - 1.1369
    * - stress_sink_n_v
-     - 1.2296
-     - 0.9415
-     - 0.8899
-     - 1.1464
+     - 1.2197
+     - 0.9341
+     - 0.8633
+     - 1.1422
    * - stress_sink_p_v
-     - 1.2296
-     - 0.9411
-     - 0.8881
-     - 1.1464
+     - 1.2195
+     - 0.9338
+     - 0.8631
+     - 1.1419
    * - stress_sw0_ds_v
-     - 0.8965
-     - 0.7773
-     - 0.8158
-     - 0.7863
+     - 0.5562
+     - 0.4768
+     - 0.4958
+     - 0.5169
    * - stress_sw0_ga_v
-     - 1.2494
-     - 1.1001
-     - 1.1042
-     - 1.2417
+     - 1.2358
+     - 0.9386
+     - 0.9392
+     - 1.2314
    * - stress_sw0_gb_v
-     - 1.2494
-     - 1.0965
-     - 1.1005
-     - 1.2418
+     - 1.2364
+     - 0.9392
+     - 0.9398
+     - 1.2318
    * - stress_sw1_ds_v
-     - 0.8961
-     - 0.7770
-     - 0.8157
-     - 0.7860
+     - 0.5555
+     - 0.4763
+     - 0.4952
+     - 0.5163
    * - stress_sw1_ga_v
-     - 1.2337
-     - 1.0880
-     - 1.0939
-     - 1.2295
+     - 1.2257
+     - 0.9319
+     - 0.9343
+     - 1.2235
    * - stress_sw1_gb_v
-     - 1.2338
-     - 1.0851
-     - 1.0908
-     - 1.2296
+     - 1.2263
+     - 0.9325
+     - 0.9349
+     - 1.2238
    * - stress_sw2_ds_v
-     - 0.8960
-     - 0.7769
-     - 0.8156
-     - 0.7859
+     - 0.5527
+     - 0.4739
+     - 0.4928
+     - 0.5140
    * - stress_sw2_ga_v
-     - 1.2246
-     - 1.0816
-     - 1.0884
-     - 1.2225
+     - 1.2199
+     - 0.9278
+     - 0.9314
+     - 1.2190
    * - stress_sw2_gb_v
-     - 1.2247
-     - 1.0789
-     - 1.0857
-     - 1.2226
+     - 1.2205
+     - 0.9286
+     - 0.9322
+     - 1.2195
    * - stress_tail_ds_v
-     - 0.8668
-     - 0.6381
-     - 0.5902
-     - 0.9348
+     - 0.8594
+     - 0.6326
+     - 0.5831
+     - 0.8966
    * - stress_tail_gd_v
-     - 0.2741
-     - 0.3386
-     - 0.4573
-     - 0.3403
+     - 0.2655
+     - 0.3064
+     - 0.4291
+     - 0.3339
    * - stress_var_a_v
-     - 1.3533
-     - 1.3008
-     - 1.3196
-     - 1.3085
+     - 1.3504
+     - 1.3023
+     - 1.3218
+     - 1.3189
    * - stress_var_b_v
-     - 1.3533
-     - 1.3007
-     - 1.3206
-     - 1.3086
+     - 1.3503
+     - 1.3022
+     - 1.3216
+     - 1.3188
    * - floor_sw0_a_v
-     - -0.0822
-     - 0.0325
-     - 0.0564
-     - -0.0364
+     - -0.0166
+     - 0.0745
+     - 0.0911
+     - 0.0126
    * - floor_sw0_b_v
-     - -0.0821
-     - 0.0327
-     - 0.0567
-     - -0.0364
+     - -0.0166
+     - 0.0743
+     - 0.0909
+     - 0.0125
    * - floor_sw1_a_v
-     - -0.0881
-     - 0.0288
-     - 0.0536
-     - -0.0405
+     - -0.0216
+     - 0.0714
+     - 0.0889
+     - 0.0091
    * - floor_sw1_b_v
-     - -0.0880
-     - 0.0292
-     - 0.0540
-     - -0.0404
+     - -0.0217
+     - 0.0712
+     - 0.0886
+     - 0.0090
    * - floor_sw2_a_v
-     - -0.0908
-     - 0.0273
-     - 0.0525
-     - -0.0423
+     - -0.0231
+     - 0.0705
+     - 0.0883
+     - 0.0080
    * - floor_sw2_b_v
-     - -0.0907
-     - 0.0277
-     - 0.0529
-     - -0.0422
+     - -0.0233
+     - 0.0704
+     - 0.0880
+     - 0.0079
    * - stress_peak_v
-     - 1.3747
-     - 1.3008
-     - 1.3206
-     - 1.3086
+     - 1.3955
+     - 1.3023
+     - 1.3218
+     - 1.3189
    * - node_floor_v
-     - -0.0908
-     - 0.0273
-     - 0.0525
-     - -0.0423
+     - -0.0233
+     - 0.0704
+     - 0.0880
+     - 0.0079
    * - dead_points
      - 0
      - 0
@@ -327,355 +333,355 @@ Bench tuning
      - slow_bcs
      - fast_wcs
    * - f_c0_v200_mhz
-     - 6338.7282
-     - 6341.7148
-     - 6529.2424
-     - 6175.8801
+     - 6086.9160
+     - 6082.7093
+     - 6220.3590
+     - 5960.9465
    * - f_c0_v1000_mhz
-     - 5899.4069
-     - 5940.5915
-     - 6077.6828
-     - 5723.3941
+     - 5722.5687
+     - 5752.7841
+     - 5855.2653
+     - 5579.6699
    * - f_c1_v200_mhz
-     - 6260.2951
-     - 6261.9536
-     - 6445.8488
-     - 6086.5897
+     - 6048.9789
+     - 6044.9479
+     - 6181.6129
+     - 5916.9690
    * - f_c1_v1000_mhz
-     - 5830.6586
-     - 5869.8177
-     - 6005.1143
-     - 5645.9031
+     - 5689.2815
+     - 5718.9238
+     - 5821.8126
+     - 5542.0454
    * - f_c2_v200_mhz
-     - 6185.0244
-     - 6186.1252
-     - 6366.9310
-     - 6001.1923
+     - 6012.5102
+     - 6008.9155
+     - 6145.0356
+     - 5874.6140
    * - f_c2_v1000_mhz
-     - 5764.9439
-     - 5802.3507
-     - 5936.1986
-     - 5571.9068
+     - 5657.2971
+     - 5686.5863
+     - 5790.0819
+     - 5505.6538
    * - f_c3_v200_mhz
-     - 6112.9096
-     - 6112.4501
-     - 6289.6157
-     - 5919.6265
+     - 5976.5667
+     - 5973.0727
+     - 6108.4074
+     - 5832.9772
    * - f_c3_v1000_mhz
-     - 5700.8803
-     - 5736.2644
-     - 5868.4689
-     - 5500.1163
+     - 5625.7650
+     - 5654.2724
+     - 5758.2715
+     - 5469.7040
    * - f_c4_v200_mhz
-     - 6042.9109
-     - 6042.1328
-     - 6216.2966
-     - 5840.9228
+     - 5942.4332
+     - 5939.3170
+     - 6074.4013
+     - 5793.1851
    * - f_c4_v1000_mhz
-     - 5639.6672
-     - 5673.1938
-     - 5804.0733
-     - 5431.4252
+     - 5596.1379
+     - 5623.8540
+     - 5728.5781
+     - 5435.3854
    * - f_c5_v200_mhz
-     - 5976.2974
-     - 5973.9715
-     - 6144.6202
-     - 5766.3555
+     - 5908.7946
+     - 5905.7012
+     - 6040.4220
+     - 5754.3905
    * - f_c5_v1000_mhz
-     - 5579.9048
-     - 5611.3379
-     - 5740.8316
-     - 5364.7026
+     - 5566.1965
+     - 5593.4212
+     - 5698.8307
+     - 5401.4670
    * - f_c6_v200_mhz
-     - 5912.4372
-     - 5908.7564
-     - 6076.4560
-     - 5694.8843
+     - 5876.3942
+     - 5873.6012
+     - 6008.2874
+     - 5716.7657
    * - f_c6_v1000_mhz
-     - 5522.2660
-     - 5551.9227
-     - 5680.4989
-     - 5300.6726
+     - 5537.2672
+     - 5564.1847
+     - 5670.5822
+     - 5368.6046
    * - f_c7_v200_mhz
-     - 5851.0095
-     - 5845.3004
-     - 6009.7398
-     - 5626.5878
+     - 5844.3723
+     - 5841.5657
+     - 5976.3577
+     - 5679.8599
    * - f_c7_v1000_mhz
-     - 5467.5730
-     - 5494.0114
-     - 5621.3014
-     - 5238.3841
+     - 5508.6146
+     - 5534.9756
+     - 5642.4455
+     - 5336.1164
    * - swing_c0_v200_mvpp
-     - 1735.05
-     - 1471.61
-     - 1382.55
-     - 1571.45
+     - 1713.39
+     - 1418.84
+     - 1334.74
+     - 1518.15
    * - swing_c0_v1000_mvpp
-     - 1677.92
-     - 1372.84
-     - 1285.44
-     - 1435.68
+     - 1622.85
+     - 1310.37
+     - 1242.25
+     - 1383.38
    * - swing_c1_v200_mvpp
-     - 1749.16
-     - 1479.82
-     - 1388.94
-     - 1578.76
+     - 1732.58
+     - 1437.23
+     - 1348.81
+     - 1537.71
    * - swing_c1_v1000_mvpp
-     - 1695.86
-     - 1383.59
-     - 1291.82
-     - 1444.01
+     - 1650.09
+     - 1331.98
+     - 1257.13
+     - 1405.03
    * - swing_c2_v200_mvpp
-     - 1762.44
-     - 1487.10
-     - 1393.97
-     - 1585.99
+     - 1749.33
+     - 1452.08
+     - 1360.21
+     - 1555.64
    * - swing_c2_v1000_mvpp
-     - 1713.14
-     - 1391.69
-     - 1294.80
-     - 1450.11
+     - 1675.09
+     - 1350.11
+     - 1268.98
+     - 1424.14
    * - swing_c3_v200_mvpp
-     - 1774.52
-     - 1494.98
-     - 1399.03
-     - 1591.64
+     - 1767.46
+     - 1468.13
+     - 1372.09
+     - 1574.46
    * - swing_c3_v1000_mvpp
-     - 1730.99
-     - 1402.64
-     - 1300.30
-     - 1458.00
+     - 1701.86
+     - 1370.09
+     - 1282.03
+     - 1444.74
    * - swing_c4_v200_mvpp
-     - 1786.77
-     - 1501.08
-     - 1403.30
-     - 1598.34
+     - 1782.94
+     - 1481.24
+     - 1381.79
+     - 1591.81
    * - swing_c4_v1000_mvpp
-     - 1747.86
-     - 1410.59
-     - 1301.92
-     - 1463.71
+     - 1722.98
+     - 1387.04
+     - 1292.04
+     - 1463.15
    * - swing_c5_v200_mvpp
-     - 1797.82
-     - 1507.18
-     - 1406.82
-     - 1601.49
+     - 1797.77
+     - 1495.78
+     - 1392.63
+     - 1609.10
    * - swing_c5_v1000_mvpp
-     - 1762.57
-     - 1420.66
-     - 1305.59
-     - 1470.86
+     - 1746.34
+     - 1405.33
+     - 1303.63
+     - 1483.15
    * - swing_c6_v200_mvpp
-     - 1806.45
-     - 1512.30
-     - 1408.28
-     - 1603.54
+     - 1811.87
+     - 1507.27
+     - 1400.30
+     - 1625.12
    * - swing_c6_v1000_mvpp
-     - 1778.61
-     - 1428.74
-     - 1306.38
-     - 1476.17
+     - 1767.49
+     - 1421.12
+     - 1312.06
+     - 1501.07
    * - swing_c7_v200_mvpp
-     - 1814.73
-     - 1517.36
-     - 1409.33
-     - 1603.62
+     - 1825.14
+     - 1519.85
+     - 1408.39
+     - 1641.24
    * - swing_c7_v1000_mvpp
-     - 1789.49
-     - 1438.91
-     - 1308.00
-     - 1482.81
+     - 1788.79
+     - 1438.39
+     - 1321.49
+     - 1519.97
    * - bracket_mhz
-     - 257.4270
-     - 230.9886
-     - 103.6986
-     - 300.8801
+     - 211.9160
+     - 190.0244
+     - 82.5545
+     - 85.9465
    * - band_margin_mhz
-     - 101.2974
-     - 98.9715
-     - 103.6986
-     - 126.1923
+     - 99.2350
+     - 70.7276
+     - 82.5545
+     - 85.9465
    * - overlap_mhz
-     - 328.7435
-     - 293.3776
-     - 329.2409
-     - 325.9152
+     - 307.1051
+     - 277.3810
+     - 305.7755
+     - 311.2554
    * - swing_mvpp
-     - 1677.92
-     - 1372.84
-     - 1285.44
-     - 1435.68
+     - 1622.85
+     - 1310.37
+     - 1242.25
+     - 1383.38
    * - power_mw
-     - 9.6747
-     - 9.1419
-     - 8.3388
-     - 8.7774
+     - 9.6857
+     - 9.1469
+     - 8.3582
+     - 8.7915
    * - feed_ripple_mv
-     - 9.137
-     - 5.979
-     - 6.901
-     - 8.261
+     - 6.058
+     - 4.036
+     - 4.664
+     - 5.541
    * - stress_buf_ds_n_v
-     - 1.0921
-     - 0.9359
-     - 0.9667
-     - 1.0397
+     - 1.0826
+     - 0.9311
+     - 0.9657
+     - 1.0419
    * - stress_buf_ds_p_v
-     - 1.0927
-     - 0.9357
-     - 0.9664
-     - 1.0398
+     - 1.0829
+     - 0.9308
+     - 0.9655
+     - 1.0418
    * - stress_buf_gd_n_v
-     - 0.9081
-     - 0.7200
-     - 0.7266
-     - 0.7014
+     - 0.8663
+     - 0.6982
+     - 0.6776
+     - 0.6902
    * - stress_buf_gd_p_v
-     - 0.9080
-     - 0.7198
-     - 0.7229
-     - 0.7013
+     - 0.8653
+     - 0.6975
+     - 0.6773
+     - 0.6896
    * - stress_buf_gs_n_v
-     - 0.9932
-     - 0.8728
-     - 0.9660
-     - 0.9123
+     - 0.9644
+     - 0.8572
+     - 0.9360
+     - 0.9006
    * - stress_buf_gs_p_v
-     - 0.9932
-     - 0.8723
-     - 0.9653
-     - 0.9118
+     - 0.9639
+     - 0.8570
+     - 0.9361
+     - 0.9005
    * - stress_pair_a_v
-     - 1.3760
-     - 1.1798
-     - 1.2444
-     - 1.1332
+     - 1.3946
+     - 1.1862
+     - 1.2032
+     - 1.1467
    * - stress_pair_b_v
-     - 1.3760
-     - 1.1796
-     - 1.2439
-     - 1.1330
+     - 1.3955
+     - 1.1872
+     - 1.2040
+     - 1.1474
    * - stress_pair_gd_v
-     - 1.3658
-     - 1.1617
-     - 1.2277
-     - 1.1242
+     - 1.3856
+     - 1.1661
+     - 1.1841
+     - 1.1369
    * - stress_sink_n_v
-     - 1.2296
-     - 0.9416
-     - 0.8899
-     - 1.1465
+     - 1.2197
+     - 0.9341
+     - 0.8633
+     - 1.1422
    * - stress_sink_p_v
-     - 1.2296
-     - 0.9414
-     - 0.8881
-     - 1.1464
+     - 1.2195
+     - 0.9338
+     - 0.8631
+     - 1.1419
    * - stress_sw0_ds_v
-     - 0.9059
-     - 0.7773
-     - 0.8158
-     - 0.7863
+     - 0.6054
+     - 0.5137
+     - 0.5192
+     - 0.5516
    * - stress_sw0_ga_v
-     - 1.2494
-     - 1.1047
-     - 1.1042
-     - 1.2417
+     - 1.2358
+     - 0.9443
+     - 0.9392
+     - 1.2314
    * - stress_sw0_gb_v
-     - 1.2494
-     - 1.1007
-     - 1.1005
-     - 1.2418
+     - 1.2364
+     - 0.9567
+     - 0.9429
+     - 1.2318
    * - stress_sw1_ds_v
-     - 0.9050
-     - 0.7770
-     - 0.8157
-     - 0.7860
+     - 0.5964
+     - 0.5074
+     - 0.5158
+     - 0.5452
    * - stress_sw1_ga_v
-     - 1.2337
-     - 1.0904
-     - 1.0939
-     - 1.2295
+     - 1.2257
+     - 0.9322
+     - 0.9343
+     - 1.2235
    * - stress_sw1_gb_v
-     - 1.2338
-     - 1.0872
-     - 1.0908
-     - 1.2296
+     - 1.2263
+     - 0.9447
+     - 0.9350
+     - 1.2238
    * - stress_sw2_ds_v
-     - 0.9013
-     - 0.7769
-     - 0.8156
-     - 0.7859
+     - 0.5784
+     - 0.4938
+     - 0.5072
+     - 0.5323
    * - stress_sw2_ga_v
-     - 1.2246
-     - 1.0823
-     - 1.0884
-     - 1.2225
+     - 1.2199
+     - 0.9278
+     - 0.9314
+     - 1.2190
    * - stress_sw2_gb_v
-     - 1.2247
-     - 1.0797
-     - 1.0857
-     - 1.2226
+     - 1.2205
+     - 0.9356
+     - 0.9324
+     - 1.2195
    * - stress_tail_ds_v
-     - 0.8668
-     - 0.6381
-     - 0.5902
-     - 0.9348
+     - 0.8594
+     - 0.6326
+     - 0.5831
+     - 0.8966
    * - stress_tail_gd_v
-     - 0.2741
-     - 0.3386
-     - 0.4573
-     - 0.3403
+     - 0.2655
+     - 0.3064
+     - 0.4291
+     - 0.3339
    * - stress_var_a_v
-     - 1.3533
-     - 1.3008
-     - 1.3197
-     - 1.3085
+     - 1.3504
+     - 1.3023
+     - 1.3218
+     - 1.3189
    * - stress_var_b_v
-     - 1.3533
-     - 1.3007
-     - 1.3206
-     - 1.3086
+     - 1.3503
+     - 1.3022
+     - 1.3216
+     - 1.3188
    * - floor_sw0_a_v
-     - -0.0822
-     - 0.0325
-     - 0.0490
-     - -0.0364
+     - -0.0166
+     - 0.0745
+     - 0.0911
+     - 0.0126
    * - floor_sw0_b_v
-     - -0.0821
-     - 0.0327
-     - 0.0497
-     - -0.0364
+     - -0.0166
+     - 0.0743
+     - 0.0909
+     - 0.0125
    * - floor_sw1_a_v
-     - -0.0881
-     - 0.0288
-     - 0.0473
-     - -0.0405
+     - -0.0216
+     - 0.0714
+     - 0.0889
+     - 0.0091
    * - floor_sw1_b_v
-     - -0.0880
-     - 0.0292
-     - 0.0480
-     - -0.0404
+     - -0.0217
+     - 0.0712
+     - 0.0886
+     - 0.0090
    * - floor_sw2_a_v
-     - -0.0908
-     - 0.0273
-     - 0.0480
-     - -0.0423
+     - -0.0231
+     - 0.0705
+     - 0.0883
+     - 0.0080
    * - floor_sw2_b_v
-     - -0.0907
-     - 0.0277
-     - 0.0486
-     - -0.0422
+     - -0.0233
+     - 0.0704
+     - 0.0880
+     - 0.0079
    * - stress_peak_v
-     - 1.3760
-     - 1.3008
-     - 1.3206
-     - 1.3086
+     - 1.3955
+     - 1.3023
+     - 1.3218
+     - 1.3189
    * - node_floor_v
-     - -0.0908
-     - 0.0273
-     - 0.0473
-     - -0.0423
+     - -0.0233
+     - 0.0704
+     - 0.0880
+     - 0.0079
    * - dead_points
      - 0
      - 0
@@ -694,170 +700,170 @@ Bench startup
      - slow_bcs
      - fast_wcs
    * - f_res_c0_v200_mhz
-     - 6633.7186
-     - 6548.5522
-     - 6735.6077
-     - 6373.2237
+     - 6279.9435
+     - 6193.0761
+     - 6316.5074
+     - 6083.0641
    * - margin_c0_v200
-     - 7.5663
-     - 4.9367
-     - 5.1500
-     - 6.0480
+     - 6.4943
+     - 4.2518
+     - 4.3618
+     - 5.2883
    * - f_res_c0_v1000_mhz
-     - 5990.0847
-     - 6021.9826
-     - 6101.9124
-     - 5740.8438
+     - 5769.9626
+     - 5777.3483
+     - 5829.5481
+     - 5569.4218
    * - margin_c0_v1000
-     - 6.1583
-     - 4.1797
-     - 4.2320
-     - 4.8812
+     - 5.4665
+     - 3.6950
+     - 3.7092
+     - 4.4029
    * - f_res_c1_v200_mhz
-     - 6535.6604
-     - 6452.3512
-     - 6632.3572
-     - 6262.4939
+     - 6242.8332
+     - 6156.6551
+     - 6278.7176
+     - 6038.3777
    * - margin_c1_v200
-     - 7.4501
-     - 4.8536
-     - 5.0096
-     - 5.8979
+     - 6.5753
+     - 4.2970
+     - 4.3833
+     - 5.3285
    * - f_res_c1_v1000_mhz
-     - 5917.2310
-     - 5946.4856
-     - 6024.2759
-     - 5659.0232
+     - 5740.9977
+     - 5747.5671
+     - 5799.5970
+     - 5534.8764
    * - margin_c1_v1000
-     - 6.1289
-     - 4.1452
-     - 4.1663
-     - 4.8235
+     - 5.5529
+     - 3.7443
+     - 3.7406
+     - 4.4560
    * - f_res_c2_v200_mhz
-     - 6441.9803
-     - 6360.4447
-     - 6533.9392
-     - 6157.4180
+     - 6206.4583
+     - 6120.9928
+     - 6241.7773
+     - 5994.6979
    * - margin_c2_v200
-     - 7.3329
-     - 4.7676
-     - 4.8698
-     - 5.7577
+     - 6.6409
+     - 4.3294
+     - 4.3888
+     - 5.3581
    * - f_res_c2_v1000_mhz
-     - 5847.1072
-     - 5873.9162
-     - 5949.7230
-     - 5580.6938
+     - 5712.5388
+     - 5718.3521
+     - 5770.2561
+     - 5500.9978
    * - margin_c2_v1000
-     - 6.0903
-     - 4.1034
-     - 4.0927
-     - 4.7638
+     - 5.6258
+     - 3.7823
+     - 3.7579
+     - 4.4995
    * - f_res_c3_v200_mhz
-     - 6352.1231
-     - 6272.1914
-     - 6439.5911
-     - 6057.3243
+     - 6170.7189
+     - 6085.9061
+     - 6205.4495
+     - 5951.9811
    * - margin_c3_v200
-     - 7.2424
-     - 4.7005
-     - 4.7550
-     - 5.6468
+     - 6.7147
+     - 4.3689
+     - 4.4013
+     - 5.3944
    * - f_res_c3_v1000_mhz
-     - 5779.3673
-     - 5803.8260
-     - 5877.7600
-     - 5505.4593
+     - 5684.5046
+     - 5689.5433
+     - 5741.3292
+     - 5467.7615
    * - margin_c3_v1000
-     - 6.0667
-     - 4.0738
-     - 4.0333
-     - 4.7200
+     - 5.7055
+     - 3.8262
+     - 3.7807
+     - 4.5480
    * - f_res_c4_v200_mhz
-     - 6266.0357
-     - 6187.6502
-     - 6349.3843
-     - 5962.0436
+     - 6136.2376
+     - 6052.0924
+     - 6170.4832
+     - 5910.8157
    * - margin_c4_v200
-     - 7.1450
-     - 4.6273
-     - 4.6360
-     - 5.5338
+     - 6.7759
+     - 4.3969
+     - 4.4003
+     - 5.4226
    * - f_res_c4_v1000_mhz
-     - 5714.0285
-     - 5736.3089
-     - 5808.4906
-     - 5433.2755
+     - 5657.3933
+     - 5661.7343
+     - 5713.4341
+     - 5435.6374
    * - margin_c4_v1000
-     - 6.0317
-     - 4.0355
-     - 3.9649
-     - 4.6675
+     - 5.7735
+     - 3.8595
+     - 3.7911
+     - 4.5885
    * - f_res_c5_v200_mhz
-     - 6183.2890
-     - 6106.3118
-     - 6262.7475
-     - 5871.0223
+     - 6102.3886
+     - 6018.8572
+     - 6136.1530
+     - 5870.5887
    * - margin_c5_v200
-     - 7.0727
-     - 4.5711
-     - 4.5371
-     - 5.4459
+     - 6.8455
+     - 4.4322
+     - 4.4056
+     - 5.4575
    * - f_res_c5_v1000_mhz
-     - 5650.8209
-     - 5671.0076
-     - 5741.5447
-     - 5363.8061
+     - 5630.7121
+     - 5634.3428
+     - 5685.9768
+     - 5404.1367
    * - margin_c5_v1000
-     - 6.0123
-     - 4.0089
-     - 3.9089
-     - 4.6304
+     - 5.8487
+     - 3.8992
+     - 3.8064
+     - 4.6363
    * - f_res_c6_v200_mhz
-     - 6103.8375
-     - 6028.2209
-     - 6179.7034
-     - 5784.1008
+     - 6069.1534
+     - 5986.2658
+     - 6102.5197
+     - 5831.1899
    * - margin_c6_v200
-     - 6.9949
-     - 4.5095
-     - 4.4347
-     - 5.3590
+     - 6.9017
+     - 4.4562
+     - 4.3979
+     - 5.4833
    * - f_res_c6_v1000_mhz
-     - 5589.7549
-     - 5607.9978
-     - 5676.9868
-     - 5296.9922
+     - 5604.4606
+     - 5607.4344
+     - 5659.0259
+     - 5373.2178
    * - margin_c6_v1000
-     - 5.9842
-     - 3.9752
-     - 3.8459
-     - 4.5895
+     - 5.9119
+     - 3.9286
+     - 3.8101
+     - 4.6717
    * - f_res_c7_v200_mhz
-     - 6027.3053
-     - 5952.9445
-     - 6099.7848
-     - 5700.8514
+     - 6036.4562
+     - 5954.1709
+     - 6069.4321
+     - 5792.5937
    * - margin_c7_v200
-     - 6.9357
-     - 4.4603
-     - 4.3461
-     - 5.2885
+     - 6.9655
+     - 4.4856
+     - 4.3944
+     - 5.5150
    * - f_res_c7_v1000_mhz
-     - 5530.5890
-     - 5546.9662
-     - 5614.5008
-     - 5232.5735
+     - 5578.5682
+     - 5580.8836
+     - 5632.4551
+     - 5342.8300
    * - margin_c7_v1000
-     - 5.9679
-     - 3.9502
-     - 3.7915
-     - 4.5586
+     - 5.9816
+     - 3.9626
+     - 3.8169
+     - 4.7137
    * - margin
-     - 5.9679
-     - 3.9502
-     - 3.7915
-     - 4.5586
+     - 5.4665
+     - 3.6950
+     - 3.7092
+     - 4.4029
 
 Bench powerdown
 ---------------
@@ -871,20 +877,20 @@ Bench powerdown
      - slow_bcs
      - fast_wcs
    * - idd_c0_ua
-     - 0.0108
-     - 0.3011
+     - 0.0106
+     - 0.3008
      - 0.0100
-     - 0.0108
+     - 0.0106
    * - idd_c7_ua
-     - 0.0052
-     - 0.3137
-     - 0.0101
-     - 0.0052
+     - 0.0050
+     - 0.3135
+     - 0.0100
+     - 0.0050
    * - idd_ua
-     - 0.0108
-     - 0.3137
-     - 0.0101
-     - 0.0108
+     - 0.0106
+     - 0.3135
+     - 0.0100
+     - 0.0106
 
 Bench wakeup
 ------------
@@ -896,71 +902,71 @@ Bench wakeup
      - logic_low
      - logic_high
    * - t_core_ns_c0_v600
-     - 250.816
-     - 250.399
+     - 250.935
+     - 250.441
    * - t_ready_ns_c0_v600
      - 500.249
-     - 500.202
+     - 500.203
    * - final_freq_mhz_c0_v600
-     - 6021.2745
-     - 6008.9411
+     - 5801.9375
+     - 5792.0022
    * - final_amp_mv_c0_v600
-     - 751.50
-     - 686.10
+     - 715.19
+     - 653.31
    * - settle_ns_c0_v600
-     - 98.143
-     - 111.294
+     - 95.989
+     - 91.659
    * - ready_margin_ns_c0_v600
-     - 151.289
-     - 138.509
+     - 153.325
+     - 158.103
    * - kick_mv_c0_v600
-     - 0.1054
-     - 0.4445
+     - 0.0693
+     - 0.4006
    * - tailbias_dip_mv_c0_v600
-     - 18.661
-     - 142.345
+     - 23.170
+     - 147.479
    * - freq_error_200ns_mhz_c0_v600
-     - 0.0145
-     - 0.1244
+     - 0.0867
+     - 0.1037
    * - t_core_ns_c7_v1000
-     - 850.831
-     - 850.401
+     - 850.959
+     - 850.447
    * - t_ready_ns_c7_v1000
-     - 1100.249
-     - 1100.203
+     - 1100.248
+     - 1100.204
    * - final_freq_mhz_c7_v1000
-     - 5427.2715
-     - 5428.2444
+     - 5486.2680
+     - 5483.5688
    * - final_amp_mv_c7_v1000
-     - 750.99
-     - 666.67
+     - 759.69
+     - 680.33
    * - settle_ns_c7_v1000
-     - 89.744
-     - 89.161
+     - 91.346
+     - 91.037
    * - ready_margin_ns_c7_v1000
-     - 159.673
-     - 160.640
+     - 157.944
+     - 158.721
    * - kick_mv_c7_v1000
-     - 0.1103
-     - 0.3736
+     - 0.0687
+     - 0.3759
    * - tailbias_dip_mv_c7_v1000
-     - 20.020
-     - 161.491
+     - 26.523
+     - 169.488
    * - freq_error_200ns_mhz_c7_v1000
-     - -0.0850
-     - 0.0577
+     - -0.0546
+     - 0.1079
    * - settle_ns
-     - 98.143
-     - 111.294
+     - 95.989
+     - 91.659
    * - ready_margin_ns
-     - 151.289
-     - 138.509
+     - 153.325
+     - 158.103
    * - kick_mv
-     - 0.1103
-     - 0.4445
+     - 0.0693
+     - 0.4006
    * - tailbias_dip_mv
-     - 20.020
-     - 161.491
+     - 26.523
+     - 169.488
    * - freq_error_200ns_mhz
-     - -0.0850
-     - 0.1244
+     - 0.0867
+     - 0.1079

@@ -6,11 +6,12 @@ no simulation. The first was made by three reviewers who had no part in the
 plan, each working concrete cases through it by hand. The second was made by
 one reviewer who had no part in it, after the first circuit had run at the
 corners and crossings, and it worked its cases from those runs' figures and
-hand estimates. The third was made the same way on the revised circuit. Every
-finding below was shown with a failing case and the plan was changed before
-the circuit was, and no limit of the specification was eased. The right-hand
-column names the bench, row or test that now covers the case. Where a covering
-run has not been made yet, the row stays on the pending list
+hand estimates. The third was made the same way on the revised circuit, and
+the fourth on the drawn core. Every finding below was shown with a failing
+case, and no limit of the specification was eased. In the first three
+reviews the plan was changed before the circuit was. The right-hand column
+names the bench, row or test that now covers the case. Where a covering run
+has not been made yet, the row stays on the pending list
 (``signoff/pending``).
 
 First review
@@ -89,7 +90,7 @@ First review
      - At a 2 ps step the trapezoidal rule reads frequencies 0.044 % (2.6 MHz) low.
      - minor
      - Counted in the coverage margin. It cancels in pushing and settling.
-     - All frequency benches run with a 2 ps maximum step.
+     - All frequency benches run with a 2 ps maximum step, except ``wakeup``, whose 4 ps step reads about 10 MHz low at the end as during settling.
 
 Second review
 -------------
@@ -142,7 +143,7 @@ Second review
      - Capacitance-only extraction hides the tank's wiring resistance, and 0.5 ohm a side takes the slow_hot margin from 2.4 to 2.0.
      - serious
      - The layout script prints the series resistance of the TA, TB, TAIL and gate nets, and the decks add it beside the line as a labelled estimate.
-     - Row startup_target once the core is drawn. The layout is not drawn yet and is listed as pending.
+     - ``layout/vco_core.py`` writes ``ip/vco_core_wiring.spice``, which every oscillator bench includes beside the line and ``startup`` puts in series with both copies of the core (row startup_target at slow_hot on the extracted core).
    * - 22
      - The core's 2f common-mode current reaches VDD through the line's short, -10 to +23 mA at 11.6 GHz, which is volts of ripple behind a bond wire.
      - serious
@@ -207,3 +208,58 @@ the run did not reproduce a case, the row says so and names the run.
      - minor
      - The estimate adds it, with the tail's reference, now filtered only above 4 MHz.
      - Row phase_noise (stretch), taken on the model, which is listed as pending.
+
+Fourth review
+-------------
+
+The drawn core and the retuned tank (no fixed cap, 5 um band caps, the wiring
+estimate, the merged netlist of the extraction) were read by one reviewer who
+had no part in them, working from the runs on the first extraction and hand
+estimates, with no simulation of its own. The layout and the circuit were then
+changed where the table says, and each finding was run again on the second
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Code 0 at Vtune 0.2 V reached 6052 MHz at tt, and the schematic lost 2.9 % of it between tt and fast MOS with wcs passives. That left the top of the range 0 to 90 MHz above the band at that crossing, and slow MOS with bcs passives about 70 MHz at the bottom.
+     - serious
+     - The switch bridge (case 32) and the mirrored band caps (case 34) moved code 0 up by 53 MHz. Band caps of 5 um balance the two ends.
+     - Rows crossing_top_code and crossing_bottom_code of ``signoff/vco_crossings.toml`` on the ``stress`` bench: 5961 MHz at fast_wcs and 5642 MHz at slow_bcs (``signoff sim --samples 0 signoff/vco_crossings.toml stress``).
+   * - 32
+     - The band switch's full-length Metal2 strips put 13.5 fF between its A and B nodes, which raises the off-state capacitance and costs 40 to 60 MHz at code 0.
+     - minor
+     - Metal2 only over the 1.2 um where a column leaves the switch. The bridge is 6.2 fF.
+     - ``signoff extract signoff/vco_core.toml`` (xbank_xu0_a to xbank_xu0_b) and the tuning rows.
+   * - 33
+     - No nofill marking, so chip-level fill under the buses would add 3 to 10 fF a side that the extraction does not see.
+     - minor
+     - Not drawn. With the kit's metal nofill layers over the cell, Magic's extraction dropped TA's capacitance from 142 fF to 34 fF, so the marker would void the extraction. The chip must keep fill off the core, which the datasheet will state.
+     - Listed in ``signoff/pending`` (row nofill_marker).
+   * - 34
+     - Cb had TB on its bottom plate and Ca had TA on its top plate, so TB carried 16 fF more than TA.
+     - minor
+     - Both caps have the tank on the top plate, and each bus reaches the caps over their column only. TA and TB extract at 142.5 and 141.6 fF.
+     - ``signoff extract signoff/vco_core.toml`` and the layout note's table.
+   * - 35
+     - The code weighting of the tail (1.30 from code 0 to 7) now exceeds the line's loss spread across the narrower codes (about 1.07), so code 7 swings 8 to 9 % more and draws 11.8 mW at fast_hot.
+     - minor
+     - Not changed. The power row binds at tt only (8.9 mW), and the stress rows keep their room at code 7 (1.396 V at fast_cold).
+     - Rows supply_power, device_stress and crossing_stress.
+   * - 36
+     - The wiring estimate left out the VTUNE return, used the side capacitance at 5 GHz and had no temperature coefficient, so it read 61 mOhm against 70 to 80.
+     - minor
+     - All three added, with the gate share at 0.3 pF. The estimate is 97 mOhm a side with tc1 = 3.8e-3.
+     - ``python3 layout/vco_core.py``, the rebuilt check on ``ip/vco_core_wiring.spice``, and row startup_target.
+   * - 37
+     - Magic puts the whole TAIL junction on a dummy finger as well (190 against 117 um2), and a merged device samples W and L mismatch once instead of once a finger.
+     - minor
+     - Not changed. Both err on the pessimistic side, the first by about 70 fF on a common-mode node. The layout note states them.
+     - Layout note.

@@ -183,3 +183,7 @@ mid-Vtune. Of its 69 MHz/V at tt, code 0, only 15 MHz/V shows in the tank's
 small-signal resonance against VDD (junctions whose bias follows VDD), and
 the remainder comes from the large-signal waveform, whose common mode sits
 at VDD.
+
+The figures in this note are from the schematic. The drawn core later took
+the fixed cap out and shrank the band caps (layout note), and the README's
+results table gives the window's figures on the extracted core.

@@ -1,5 +1,6 @@
 .subckt vco VDD VSS VTUNE B0 B1 B2 IBIAS EN_BIAS BIAS_FAST EN_CORE EN_BUF OUTP OUTN
-Xline TA TB VDD VSS tank_line
+Xline LA LB VDD VSS tank_line
+Xwiring LA LB TA TB core_wiring
 Xdecap VDD VSS feed_decap
 Xcore TA TB VTUNE B0 B1 B2 VOFF VON TAILBIAS EN_CORE VDD VSS vco_core
 Xbuf TA TB OUTP OUTN BUFBIAS EN_BUF VDD VSS buffer
@@ -8,6 +9,7 @@ Xbias IBIAS TAILBIAS BUFBIAS VOFF VON EN_BIAS BIAS_FAST B0 B1 B2 VDD VSS bias
 
 .include tank_line.spice
 .include feed_decap.spice
+.include vco_core_wiring.spice
 .include vco_core.spice
 .include varactor_pair.spice
 .include band_bank.spice

@@ -1,6 +1,6 @@
 .subckt vco_core TA TB VTUNE B0 B1 B2 VOFF VON TAILBIAS EN_CORE VDD VSS
 * CROSS PAIR
-XM1 TA TB TAIL VSS sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=183u pd=172u    $ 22 mS at 1.8 mA; start-up margin 3.0 at code 7 and slow_hot
+XM1 TA TB TAIL VSS sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=183u pd=172u    $ 22 mS at 1.8 mA; start-up margin 3.04 at slow_hot on the extracted core
 XM2 TB TA TAIL VSS sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=183u pd=172u    $ as XM1
 
 * TAIL AND ENABLE
@@ -13,11 +13,5 @@ XMen TSRC EN_CORE VSS VSS sg13_lv_nmos w=196u l=0.13u ng=70 as=38.1p ad=37.2p ps
 * TUNING
 Xvar TA TB VTUNE VSS varactor_pair
 Xbank TA TB B0 B1 B2 VOFF VON VDD VSS band_bank
-XCfix TA TB cap_cmim w=5u l=5u    $ fixed part of the tank budget, sets the centre code
 XCvt VTUNE VSS cap_cmim w=50u l=50u    $ 3.75 pF; grounds the wells, so the varactors add common-mode capacitance at 2f
-
-* WIRING
-XPa TA VSS cparasitic c=15f    $ tank wiring across the core
-XPb TB VSS cparasitic c=15f    $ tank wiring across the core
-XPt TAIL VSS cparasitic c=10f    $ tail wiring
 .ends vco_core
