@@ -23,40 +23,33 @@ Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic} 540n {vdd_logic} 540.1n 0 675n 0 67
 
 * SEQUENCER
 * The bridges and d_cosim default to 1 ns delays and edges, so they are
-* set here. Buffers sized as the library's buf_2 give the enables their real edges.
+* set here. The kit's buffers, extracted from its layout, give the enables
+* their real edges.
 Abridge_in [clk_ref rst_n wake] [clk_ref_d rst_n_d wake_d] to_digital
 Asequencer [clk_ref_d rst_n_d wake_d] [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] sequencer
 Abridge_out [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] [en_bias_l bias_fast_l en_core_l en_buf_l ready_l] to_analog
 .model to_digital adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=50p fall_delay=50p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_sequencer.vvp"] delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
-Xdrive_en_bias en_bias en_bias_l vdd_logic 0 enable_driver
-Xdrive_bias_fast bias_fast bias_fast_l vdd_logic 0 enable_driver
-Xdrive_en_core en_core en_core_l vdd_logic 0 enable_driver
-Xdrive_en_buf en_buf en_buf_l vdd_logic 0 enable_driver
-Xdrive_ready ready ready_l vdd_logic 0 enable_driver
+Xdrive_en_bias en_bias en_bias_l vdd_logic 0 sg13g2_buf_2
+Xdrive_bias_fast bias_fast bias_fast_l vdd_logic 0 sg13g2_buf_2
+Xdrive_en_core en_core en_core_l vdd_logic 0 sg13g2_buf_2
+Xdrive_en_buf en_buf en_buf_l vdd_logic 0 sg13g2_buf_2
+Xdrive_ready ready ready_l vdd_logic 0 sg13g2_buf_2
 XPready ready 0 cparasitic c=20f
-
-* ENABLE DRIVERS
-* Kit devices in the testbench itself, so that the drivers stay part of the
-* stimulus and the VCO is the only cell under test.
-.subckt enable_driver X A VDD VSS
-XN0 mid A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XP0 mid A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN1 X mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
-XP1 X mid VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u
-.ends enable_driver
 
 * STATIC PINS
 * Code 0 at mid Vtune settles slowest (its varactor gates move most), code 7
-* at the bottom has the least start-up margin.
-Vb0 code0 0 pwl(0 0 650n 0 651n {vdd})
-Vb1 code1 0 pwl(0 0 650n 0 651n {vdd})
-Vb2 code2 0 pwl(0 0 650n 0 651n {vdd})
+* at the bottom has the least start-up margin. The pins step while the core is
+* off, halfway between clock edges. A 2 ps run of this bench whose pins stepped
+* on en_core's falling edge (650.6 ns) stopped there with a time step too small.
+Vb0 code0 0 pwl(0 0 662n 0 663n {vdd})
+Vb1 code1 0 pwl(0 0 662n 0 663n {vdd})
+Vb2 code2 0 pwl(0 0 662n 0 663n {vdd})
 Rb0 code0 b0 1k
 Rb1 code1 b1 1k
 Rb2 code2 b2 1k
-Vtune tune 0 pwl(0 0.6 650n 0.6 651n 1.0)
+Vtune tune 0 pwl(0 0.6 662n 0.6 663n 1.0)
 Rtune tune vtune 1k
 
 * MACRO AND LOAD
@@ -76,8 +69,9 @@ Vkick kick outp 0
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) i(vkick) v(vdd)
-* A 4 ps step reads every frequency about 10 MHz low, the same at the end as
-* during settling, so the settling figures keep their accuracy at half the run time.
+* A 4 ps step reads every frequency about 10 MHz low (four times the 2.6 MHz
+* of a 2 ps step), alike at the end and during settling, so the offset cancels
+* in the settling figures. A 2 ps run takes over the 25-minute time-out.
 tran 2p 1140n 0 4p
 let outd = v(outp) - v(outn)
 let tankd = v(xdut.ta) - v(xdut.tb)

@@ -231,7 +231,7 @@ extraction.
    * - 31
      - Code 0 at Vtune 0.2 V reached 6052 MHz at tt, and the schematic lost 2.9 % of it between tt and fast MOS with wcs passives. That left the top of the range 0 to 90 MHz above the band at that crossing, and slow MOS with bcs passives about 70 MHz at the bottom.
      - serious
-     - The switch bridge (case 32) and the mirrored band caps (case 34) moved code 0 up by 53 MHz. Band caps of 5 um balance the two ends.
+     - The switch bridge (case 32) and the mirrored band caps (case 34), with band caps of 5 um to balance the two ends, moved code 0 at Vtune 0.2 V and tt from 6052 to 6097 MHz (``tuning``).
      - Rows crossing_top_code and crossing_bottom_code of ``signoff/vco_crossings.toml`` on the ``stress`` bench: 5961 MHz at fast_wcs and 5642 MHz at slow_bcs (``signoff sim --samples 0 signoff/vco_crossings.toml stress``).
    * - 32
      - The band switch's full-length Metal2 strips put 13.5 fF between its A and B nodes, which raises the off-state capacitance and costs 40 to 60 MHz at code 0.

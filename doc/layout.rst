@@ -50,7 +50,8 @@ Own rule checks
 (``make rules``). On the present core every N+ area lies within 10.3 um of a
 substrate tie (the rule allows 20 um), and no wide-line space is short. The
 planted fault ``tests/faults/band_tie_left_out.patch`` drops the tie of every
-band unit, and the check then reports the switches 38 um from a tie.
+band unit, and the check then finds four switches beyond 20 um, the farthest
+34.4 um from a tie (``layout/rules.py`` on a copy with the patch applied).
 
 Wiring resistance
 -----------------
@@ -139,8 +140,10 @@ Netlist for the whole-VCO benches
 
 Magic writes each finger as its own device, 379 MOS in all. ``layout/merge.py``
 merges identical parallel fingers into one kit device with m and keeps every
-capacitance (66 MOS). At tt the start-up bench gives the same resonance and
-margin to 0.1 MHz and 0.001 on both netlists, and a tuning run takes 193 s
-instead of about 15 minutes. ``signoff/vco.toml`` and
-``signoff/vco_crossings.toml`` name this netlist as the core's extraction;
+capacitance (66 MOS). ``signoff sim --samples 0 signoff/vco.toml startup
+--corner tt`` prints the same resonances and margins, to the last digit, on
+this netlist and on Magic's own (the same configuration without its
+``extracted`` key). A tuning run at tt takes 208 s on it, where the same run on
+Magic's netlist took about 15 minutes. ``signoff/vco.toml`` and
+``signoff/vco_crossings.toml`` name this netlist as the core's extraction, and
 ``signoff/vco_core.toml`` judges Magic's own.

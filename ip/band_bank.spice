@@ -1,7 +1,7 @@
 .subckt band_unit TA TB BIT RETURN VSS
 * The switch floats between two MIM caps with VDS near zero, so it leaks
 * almost nothing when off and can use the shortest channel for low Ron.
-XCa TA A cap_cmim w=5u l=5u    $ 38 fF, about 33 MHz a unit after the off-state capacitance; the drawn core's wiring left less room for fixed capacitance
+XCa TA A cap_cmim w=5u l=5u    $ 38 fF, 33 to 39 MHz a unit at tt after the off-state capacitance; small because the drawn core's wiring took the room of fixed capacitance
 XCb TB B cap_cmim w=5u l=5u    $ as XCa, its top plate on the tank too
 XMs A BIT B VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=8.8p ad=7.6p ps=53.5u pd=43u    $ 20 Ohm on; its loss moves with the VDD-level gate drive, so a low Ron keeps the pushing down
 XRa A RETURN VSS rhigh w=0.5u l=34u    $ 100 kOhm, loads the tank by under 1 percent

@@ -5,9 +5,9 @@ Magic writes every finger of a MOS as a device of its own, so the extracted core
 against 45 in the schematic, and a transient of the whole VCO runs about ten times slower.
 Fingers with the same nets, model and parameters become one kit device with m set to their
 count; every other line, the capacitances included, is copied as it is. The kit's MOS
-subcircuits take m as their own multiplier: at tt the start-up bench gives the same resonance
-and margin to 0.1 MHz and 0.001 with Magic's netlist and with this one. Adding the fingers'
-widths under ng instead does not: the kit's model reads given junction areas per finger.
+subcircuits take m as their own multiplier, and the start-up bench at tt prints the same
+resonances and margins, to the last digit, on Magic's netlist and on this one. Adding the
+fingers' widths under ng instead raised code 0's resonance by about 450 MHz, so it is not used.
 """
 import re
 import sys

@@ -1032,7 +1032,7 @@ def main():
 
     # Tank buses on TopMetal2
     # Each bus reaches the band caps as a stripe over their column only, and crosses to the neck above the
-    # bank: a sheet over the whole half of the bank put 7 fF more on each side.
+    # bank. A sheet over the whole half of the bank coupled the bus to every unit's switch nodes.
     column = (-plan["cap"] - BAND_CAP["w"], -plan["cap"])
     neck = -TM2_GAP / 2
     for sign, name in ((1, "TA"), (-1, "TB")):

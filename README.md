@@ -38,7 +38,7 @@ The drawn core, its wiring estimate and its extracted capacitance are described 
 
 ## Results
 
-Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml` on the sources of the commit that last changed this table, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF OPEN, with only the pending rows failing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst extracted value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap and 60 fF band caps. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture.
+Every figure in the Extracted column but the two wake-up rows comes from one run of `signoff run signoff/vco.toml` on the sources of the commit that last changed this table, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF OPEN, with only the pending rows failing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst extracted value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap and 60 fF band caps. The two wake-up rows come from `signoff sim --samples 0 signoff/vco.toml wakeup` at the same four corners, run after the wake-up bench's enable buffers became the kit's buffer extracted from its layout. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Every figure in the Extracted column comes from one run of `signoff run signoff/
 | output_swing into the mixer load | at least 400 mVpp | 1075 mVpp | slow_hot | 1087 mVpp | met |
 | startup_margin | at least 2 | 3.04 | slow_hot | 3.01 | met |
 | supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 44.5 MHz/V | tt | 52.4 MHz/V | met |
-| wakeup_time, code 0 at 0.6 V and code 7 at 1.0 V | at most 200 ns | 131.6 ns | slow_cold | 146.2 ns | met |
-| ready_after_settle | at least 0 ns | 118.1 ns | slow_cold | 103.5 ns | met |
+| wakeup_time, code 0 at 0.6 V and code 7 at 1.0 V | at most 200 ns | 129.5 ns | slow_cold | 146.2 ns | met |
+| ready_after_settle | at least 0 ns | 120.1 ns | slow_cold | 103.5 ns | met |
 | powerdown_current | at most 1 uA | 0.331 uA | fast_hot | 0.332 uA | met |
 | supply_power | at most 12 mW | 8.91 mW | tt | 8.90 mW | met |
 | band_coverage_mismatch, 6 samples | at least 0 MHz | 91.3 MHz | tt | 96.9 MHz | met |
@@ -97,7 +97,7 @@ make crossings  # the full benches at the crossings, outside CI, into doc/crossi
 
 ## CPU time
 
-The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt`, one ngspice run each, with one thread a run. The Extracted column was measured on the sources of the commit that last changed this table, and the Schematic column on commit 7c356b2, before the core was drawn. `stress` was timed at fast_cold in `signoff/vco_crossings.toml`. The plan's figure is its estimate for one run of the bench at one corner.
+The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt`, one ngspice run each, with one thread a run. The Extracted column was measured on the sources of the commit that last changed this table, and the Schematic column on commit 7c356b2, before the core was drawn. `stress` was timed at fast_cold in `signoff/vco_crossings.toml`, and `wakeup` is the mean of its four corners (71.1 CPU-minutes in all). The plan's figure is its estimate for one run of the bench at one corner.
 
 | Bench | One run | Extracted | Schematic | Plan |
 |---|---|---|---|---|
@@ -105,10 +105,10 @@ The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml B
 | `tuning` | 16 transients of 5.2 ns kept out of 10 ns | 208 s | 98 s | 3 min |
 | `startup` | 16 AC sweeps | 23 s | 6 s | 0.5 min |
 | `pushing` | 36 transients of 10 ns | 471 s | 276 s | 1 min (6 transients) |
-| `wakeup` | one 1.14 us transient with two wake-ups and the sequencer in d_cosim | 930 s | 937 s | 8 min |
+| `wakeup` | one 1.14 us transient with two wake-ups and the sequencer in d_cosim | about 1070 s | 937 s | 8 min |
 | `powerdown` | two 200 ns transients | 5 s | 2 s | within 20 min shared with the model, sequencer and flow |
 | `biasstart` | two 500 ns transients at a 20 ps step, core off | 99 s | 69 s | not estimated |
 | `codestep` | one 110 ns transient | 146 s | 84 s | not estimated |
 | `stress` | 4 transients of 10 ns | 61 s | 25 s | not estimated |
 
-Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes and whose start-up resonances and margins at tt equal those of Magic's netlist. The wake-up still dominates, so it now runs at a 4 ps step, which reads its frequencies about 10 MHz low alike during settling and at the end. The whole `signoff run signoff/vco.toml` took 153.3 CPU-minutes, or 20.4 minutes on 8 cores, against 121.6 CPU-minutes and 19.5 minutes on the schematic.
+Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key). The wake-up still dominates, so it now runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. A 2 ps run of it at tt did not finish within its 25-minute time-out. The whole `signoff run signoff/vco.toml` took 153.3 CPU-minutes, or 20.4 minutes on 8 cores, against 121.6 CPU-minutes and 19.5 minutes on the schematic.
