@@ -3,11 +3,12 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tuning line layout extracted rules check test signoff pending crossings clean
+.PHONY: all tuning line layout extracted rules check test signoff pending crossings model-params figures clean
 
 all: tuning
 
 include rtl.mk
+include flow/flow.mk
 
 # TUNING SWEEP AT TT
 tuning: rtl extracted
@@ -38,13 +39,24 @@ rules: layout
 	$(PYTHON) layout/rules.py build/layout/vco_core.gds
 
 # CI
-check: rtl test rules signoff pending
+# The tests run beside the sign-off, which keeps every core busy until its end.
+check: rtl rules
+	@$(MAKE) --no-print-directory -j2 test signoff
+	@$(MAKE) --no-print-directory pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the faults at the end of the
+# longest leave most cores idle. Each log is printed whole once all have ended.
 signoff: rtl layout extracted
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -61,6 +73,20 @@ crossings: rtl extracted
 	-$(SIGNOFF) sim -j 2 --samples 0 --out build/crossings/logic --corner $(LOGIC_CORNERS) \
 	  signoff/vco_crossings.toml wakeup
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst
+
+# MODEL PARAMETERS AND DATASHEET FIGURES, FROM THE LAST SIGNOFF RUN
+# The committed parameter files and figures are copies of what that run wrote.
+SIGNOFF_RUN  ?= build/signoff/vco
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot
+
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+	  cp $(SIGNOFF_RUN)/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
+	@echo "copied the model parameters of $(MODEL_CORNERS) from $(SIGNOFF_RUN)"
+
+figures: layout
+	$(PYTHON) doc/figures.py --run $(SIGNOFF_RUN) --gds build/layout/vco_core.gds --out doc/figures
 
 clean:
 	rm -rf build

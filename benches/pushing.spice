@@ -34,7 +34,7 @@ foreach code 0 4 7
       alterparam ibias_scale = $&scale
       alterparam tail_ua = $&step
       reset
-      tran 2p 10n 4.8n 2p
+      tran 2p 8n 2.8n 2p
       let ibias = ibias_pin
       set file = pushing_c{$code}_v{$mv}_{$name}.txt
       wrdata $file outd tankd vdd ibias

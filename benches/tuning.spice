@@ -16,7 +16,7 @@ while code < 8
     alterparam vtune_mv = $mv
     reset
     * Only the last 5.2 ns are kept; every measure uses the final 5 ns.
-    tran 2p 10n 4.8n 2p
+    tran 2p 8n 2.8n 2p
     set name = tuning_c{$&code}_v{$mv}.txt
     wrdata $name outd tankd idd vdd st_pair_gd st_pair_a st_pair_b st_tail_ds st_tail_gd st_var_a st_var_b st_sw0_ga st_sw0_gb st_sw0_ds st_sw1_ga st_sw1_gb st_sw1_ds st_sw2_ga st_sw2_gb st_sw2_ds st_buf_gs_p st_buf_gs_n st_buf_gd_p st_buf_gd_n st_buf_ds_p st_buf_ds_n st_sink_p st_sink_n fl_sw0_a fl_sw0_b fl_sw1_a fl_sw1_b fl_sw2_a fl_sw2_b
   end

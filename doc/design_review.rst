@@ -74,8 +74,8 @@ First review
    * - 10
      - The varactor's large-signal capacitance differs from its AC value, so a model fitted to AC misses by about 1.5 %.
      - serious
-     - The model is fitted to calibration transients at each corner, with AC for slopes only, and compared at points the fit never uses.
-     - Row model_agreement (the model is not built yet, listed as pending).
+     - The model is fitted to calibration transients at each corner (AC gives only the tank's Q and the start-up margin), and compared at points the fit never uses.
+     - Row model_agreement on the ``model`` bench: at most 0.315 % (fast_hot), and 0.179 % at tt (row model_agreement_target).
    * - 11
      - About 180 core-minutes take about 90 minutes on 2 cores.
      - serious
@@ -138,7 +138,7 @@ Second review
      - Two transient points and AC slopes put the model 1 to 2 % off at Vtune 0.4 and 0.8 V.
      - serious
      - Calibration transients at Vtune 0.2, 0.4, 0.6, 0.8 and 1.0 V for each code, agreement at 0.3, 0.5, 0.7 and 0.9 V.
-     - Row model_agreement. The model is not built yet and is listed as pending.
+     - Row model_agreement on the ``model`` bench, with its large-signal varactor averaged over the swing: at most 0.315 % at the held-out points (fast_hot).
    * - 21
      - Capacitance-only extraction hides the tank's wiring resistance, and 0.5 ohm a side takes the slow_hot margin from 2.4 to 2.0.
      - serious
@@ -163,7 +163,7 @@ Second review
      - The phase-noise estimate leaves out the filter resistor's noise on TAILBIAS and the gate returns' noise.
      - minor
      - The estimate adds both FM paths. The gate returns are now 7 kOhm rppd.
-     - Row phase_noise (stretch), taken on the model, which is listed as pending.
+     - Row phase_noise (stretch) on the ``model`` bench. The TAILBIAS path dominates and misses the row (failure note on the phase noise from the tail bias), listed in ``signoff/pending``.
 
 Third review
 ------------
@@ -207,7 +207,7 @@ the run did not reproduce a case, the row says so and names the run.
      - The VOFF and VON string carries the PTAT loop's noise onto the off units, an FM path left out of the phase-noise estimate.
      - minor
      - The estimate adds it, with the tail's reference, now filtered only above 4 MHz.
-     - Row phase_noise (stretch), taken on the model, which is listed as pending.
+     - Row phase_noise (stretch) on the ``model`` bench, which prints the VOFF and VON string with the bank returns as one path, below -110 dBc/Hz at every corner.
 
 Fourth review
 -------------

@@ -1,0 +1,43 @@
+Phase noise from the tail bias
+==============================
+
+The model bench's phase-noise estimate at tt reads -80.9 dBc/Hz at 1 MHz,
+19 dB above the stretch row's -100 dBc/Hz. Leeson's term alone is -116.9
+dBc/Hz, and the gate returns (-111.1 dBc/Hz), the bank returns and the tail's
+own noise each stay below -110 dBc/Hz. The whole excess comes from the noise on TAILBIAS
+through the varactor's amplitude-to-frequency conversion at Vtune 0.2 V
+(``signoff sim signoff/vco.toml model --corner tt``). The other three corners
+read -80.8 to -82.5 dBc/Hz, the same way.
+
+Cause
+-----
+
+TAILBIAS carries 116 nV/rtHz at 1 MHz at tt. Only 10 nV/rtHz of it is the
+6.5 kOhm filter resistor. The rest is the PTAT loop's own devices (the
+amplifier about 43 %, the output mirror about 31 %, the PTAT resistor about
+10 % of the power), which the 40 ns filter passes, because its corner lies near
+4 MHz. The wake-up needs that short filter (failure note on the frozen tail
+bias). The tail turns each volt of TAILBIAS into gm / I of relative current,
+and at Vtune 0.2 V, where only one peak of the swing reaches the C-V edge, 1 %
+of tail current moves the frequency by 2.6 MHz (0.8 MHz at 0.6 V, 2.2 MHz at
+1.0 V, code 4). That is the same
+conversion that sets the supply pushing.
+
+The first estimate also read this path 20 times too low. It took the
+conversion from a 5 % step of IBIAS, but the PTAT loop sets the tail, so that
+step moved the tail current by only 0.24 %. The bench now steps the tail's
+reference node, as the pushing bench does, and divides by the measured change
+of the supply current.
+
+Fix
+---
+
+Not fixed. The row is a stretch row and gates nothing, so it stays printed as
+missed and is listed in ``signoff/pending``. The estimate names the path, and
+three ways out are open for a later release:
+
+- a larger filter cap with a bypass that stays on until the bias has settled,
+  which lowers the corner below 1 MHz but needs about 25 pF;
+- a lower-noise PTAT amplifier and mirror (longer and wider devices);
+- a smaller amplitude-to-frequency conversion at the Vtune ends, which would
+  also lower the pushing.

@@ -2,7 +2,7 @@
 
 tayline-vco is a 5.8 GHz LC voltage-controlled oscillator hard macro on IHP SG13G2. It is the transmitter and LO source of a duty-cycled Doppler radar, and it sits beside that chip's digital logic. Its tank inductor is a shorted slow-wave coplanar stripline, modelled as an eight-segment R L C G ladder loaded with cap_cmim, whose shorted end is the supply feed. One of eight band codes, with Vtune between 0.2 and 1.0 V, must cover 5.725 to 5.875 GHz at every corner.
 
-Every block is a hand-written ngspice subcircuit on the kit's devices. The core (`vco_core` with its varactors and band bank) is drawn by a klayout.db script, and every bench simulates its extraction. A SystemVerilog sequencer brings the macro up and down from a 40 MHz reference.
+Every block is a hand-written ngspice subcircuit on the kit's devices. The core (`vco_core` with its varactors and band bank) is drawn by a klayout.db script, and every bench simulates its extraction. A SystemVerilog sequencer brings the macro up and down from a 40 MHz reference, and a real-number SystemVerilog model stands in for the macro in the chip's simulations. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -19,6 +19,8 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. The core 
    TAILBIAS, VOFF, VON <-- bias (PTAT loop, code weighting, filter, bypass, power-down switches)
                                  ^ IBIAS, EN_BIAS, BIAS_FAST, B2 B1 B0
    CLK_REF, WAKE --> vco_sequencer (SystemVerilog) --> EN_BIAS, BIAS_FAST, EN_CORE, EN_BUF, READY
+
+   chip simulations: vco_model (real-number SystemVerilog, parameters fitted per corner by the model bench)
 ```
 
 | Block | File | Contents |
@@ -33,48 +35,62 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. The core 
 | `buffer` | `ip/buffer.spice` | NMOS source followers with 1.5 mA switched sinks |
 | `bias` | `ip/bias.spice` | PTAT tail reference (a loop biased and started from IBIAS) weighted by the band code, VOFF and VON from a PTAT string, 6.5 kOhm and 2 pF tail filter with a BIAS_FAST bypass, power-down clamps |
 | `vco_sequencer` | `rtl/vco_sequencer.sv` | wake-up and power-down sequencer |
+| `vco_model` | `model/vco_model.sv` | real-number model of `vco` for the chip's simulations, with a parameter file for each corner in `model/params/` |
 
 The drawn core, its wiring estimate and its extracted capacitance are described in `doc/layout.rst`. The tank amplitude is held by the tail current. The current rises with temperature as the strips' loss does and with the band code as the line's loss at lower frequency does, and it does not follow VDD, so every thin-oxide device stays under 1.5 V at every corner and crossing. The choice and its figures are in `doc/swing_window.rst`.
 
 ## Results
 
-Every figure in the Extracted column but the two wake-up rows comes from one run of `signoff run signoff/vco.toml` on the sources of the commit that last changed this table, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF OPEN, with only the pending rows failing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst extracted value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap and 60 fF band caps. The two wake-up rows come from `signoff sim --samples 0 signoff/vco.toml wakeup` at the same four corners, run after the wake-up bench's enable buffers became the kit's buffer extracted from its layout. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture.
+Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `make check` on a clean clone of the commit that last changed this table, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF OPEN, with only the pending rows open. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps and 10 ns tuning transients. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| oscillates_typical: the codes bracket 5.725 to 5.875 GHz, tt | at least 0 MHz | 222.1 MHz | tt | 301.4 MHz | met |
-| oscillates: the same at every corner | at least 0 MHz | 187.7 MHz | fast_hot | 230.3 MHz | met |
-| band_coverage: one code covers the band | at least 0 MHz | 66.6 MHz | fast_hot | 96.9 MHz | met |
-| code_overlap: adjacent codes overlap | at least 0 MHz | 274.0 MHz | fast_hot | 287.6 MHz | met |
+| oscillates_typical: the codes bracket 5.725 to 5.875 GHz, tt | at least 0 MHz | 223.4 MHz | tt | 301.4 MHz | met |
+| oscillates: the same at every corner | at least 0 MHz | 187.6 MHz | fast_hot | 230.3 MHz | met |
+| band_coverage: one code covers the band | at least 0 MHz | 68.6 MHz | fast_hot | 96.9 MHz | met |
+| code_overlap: adjacent codes overlap | at least 0 MHz | 275.8 MHz | fast_hot | 287.6 MHz | met |
 | output_swing into the mixer load | at least 400 mVpp | 1075 mVpp | slow_hot | 1087 mVpp | met |
 | startup_margin | at least 2 | 3.04 | slow_hot | 3.01 | met |
-| supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 44.5 MHz/V | tt | 52.4 MHz/V | met |
+| supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 45.1 MHz/V | tt | 52.4 MHz/V | met |
 | wakeup_time, code 0 at 0.6 V and code 7 at 1.0 V | at most 200 ns | 129.5 ns | slow_cold | 146.2 ns | met |
 | ready_after_settle | at least 0 ns | 120.1 ns | slow_cold | 103.5 ns | met |
 | powerdown_current | at most 1 uA | 0.331 uA | fast_hot | 0.332 uA | met |
-| supply_power | at most 12 mW | 8.91 mW | tt | 8.90 mW | met |
-| band_coverage_mismatch, 6 samples | at least 0 MHz | 91.3 MHz | tt | 96.9 MHz | met |
+| supply_power | at most 12 mW | 8.92 mW | tt | 8.90 mW | met |
+| band_coverage_mismatch, 6 samples | at least 0 MHz | 92.6 MHz | tt | 96.9 MHz | met |
 | startup_margin_mismatch, 30 samples | at least 2 | 3.68 | tt | 3.89 | met |
-| phase_noise (stretch) | at most -100 dBc/Hz | not measured | | | model not built |
+| model_agreement: model against transistors at held-out points | at most 1 % | 0.315 % | fast_hot | | met |
+| sequencer_bench: failures of the testbench around the model | at most 0 | 0 | Icarus | | met |
+| sequencer_reset: unknown outputs after reset | at most 0 | 0 | Icarus | | met |
+| flow_route: routing violations of the sequencer | at most 0 | 0 | OpenROAD | | met |
+| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 13.84 ns | OpenROAD | | met |
+| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.139 ns | OpenROAD | | met |
+| phase_noise (stretch), an estimate | at most -100 dBc/Hz | -80.8 dBc/Hz | slow_cold | | missed, listed |
 
-The project's own rows in the same run hold the swing window, the supply feed and the PTAT loop's start-up and damping.
+The project's own rows in the same run hold the swing window, the supply feed, the PTAT loop's start-up and damping, and the model's aim.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
 | device_stress: peak VGS, VGD, gate-to-well and pair VDS | at most 1.5 V | 1.330 V | slow_cold | 1.323 V | met |
 | switch_node_floor: lowest band-switch node | at least -0.2 V | 0.038 V | slow_cold | 0.005 V | met |
-| feed_ripple: 2f ripple at the feed | at most 20 mV | 6.1 mV | slow_cold | 7.8 mV | met |
-| pushing_target | at most 75 MHz/V | 44.5 MHz/V | tt | 52.4 MHz/V | met |
+| feed_ripple: 2f ripple at the feed | at most 20 mV | 7.3 mV | slow_cold | 7.8 mV | met |
+| pushing_target | at most 75 MHz/V | 45.1 MHz/V | tt | 52.4 MHz/V | met |
 | pushing_split: points without a conversion gain | at most 0 | 0 | | 0 | met |
 | startup_target at slow_hot | at least 2.5 | 3.04 | slow_hot | 3.01 | met |
 | output_swing_target at slow_hot | at least 500 mVpp | 1075 mVpp | slow_hot | 1087 mVpp | met |
 | code_step_floor: switch nodes 30 ns after a code step from 7 to 0 | at least -0.2 V | -0.004 V | slow_cold | -0.125 V | met |
 | bias_start: TAILBIAS within 0.5 % after en_bias | at most 125 ns | 118.7 ns | slow_hot | 117.6 ns | met |
 | bias_loop_damping: overshoot of the PTAT loop's step response | at most 20 % | 4.2 % | slow_cold | 4.3 % | met |
+| model_agreement_target at tt | at most 0.5 % | 0.179 % | tt | | met |
 
-The rows of the model, the sequencer testbench around the model and the OpenROAD flow are not built yet. They stand in `signoff/pending` with every other open item, and CI prints that list. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 340 to 380 MHz of tuning per code.
+The phase-noise estimate misses the stretch row by about 19 dB, from the PTAT loop's noise on TAILBIAS through the varactor's amplitude-to-frequency conversion at Vtune 0.2 V (`doc/failure_phase_noise_tailbias.rst`). It gates nothing and stands in `signoff/pending`, with the fill marker that the kit's extraction cannot take. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 340 to 380 MHz of tuning per code.
 
-The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench CI runs on the extracted core. In its last run the peak device stress was 1.396 V at fast_cold, the top of the range (code 0, Vtune 0.2 V) 5961 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5642 MHz at slow_bcs, so the band keeps about 85 MHz at each end there. `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 70.7 MHz (fast_hot_low) and bracketed by at least 82.6 MHz (slow_bcs).
+The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench CI runs on the extracted core. In its last run the peak device stress was 1.396 V at fast_cold, the top of the range (code 0, Vtune 0.2 V) 5963.5 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5642.2 MHz at slow_bcs, so the band keeps about 85 MHz at each end there. `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run, on the 10 ns tuning transients before they were shortened to 8 ns, every row held at every crossing, with the band covered by at least 70.7 MHz (fast_hot_low) and bracketed by at least 82.6 MHz (slow_bcs).
+
+### Model, sequencer and flow
+
+`model/vco_model.sv` is a real-number model of the macro for the chip's simulations (`doc/model.rst`). The `model` bench fits it at each corner to transistor transients of the extracted core (every code at Vtune 0.2 to 1.0 V in 0.2 V steps, and supply steps), then runs it in Icarus at points that the fit never used and compares. It also prints the stretch row's phase-noise estimate. The planted circuit fault, the band bits reversed in the schematic and the layout alike, passes LVS but moves the model 1.5 % off the transistors at tt, which the model's rows catch.
+
+`tb/vco_sequencer_model_tb.sv` runs the sequencer around the model. It checks every step's order and count, the reverse order on power-down, wake falling and rising mid-sequence, and that ready never rises before the model's output has settled, and it counts unknown outputs after reset. The planted logic fault (power-down dropping en_core before en_buf) fails it. The model also compiles and runs in Verilator, lint-clean, in `make rtl`. `flow/run.sh` runs the kit's stock OpenROAD flow on the sequencer with the slow and fast corners and a 5 % derate, and `flow/report.py` times the routed design one corner at a time.
 
 ### Drawn core
 
@@ -82,33 +98,37 @@ The crossings that the specification's ranges allow (fast_cold, fast and hot at 
 
 ## Usage
 
-The project needs ngspice 45 with the d_cosim Icarus shim, Icarus Verilog, Yosys with read_slang, Magic and netgen, Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with the d_cosim Icarus shim, Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `make figures`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make            # tuning sweep at tt, prints the table
-make check      # the test command: RTL testbench, tests, own layout rules, signoff runs, pending list
+make check      # the test command: RTL testbenches and Verilator, tests, own layout rules, signoff runs, pending list
 make layout     # draws the core into build/layout/ and writes its wiring estimate
 make extracted  # the core's extraction with its fingers merged, as the benches simulate it
 make rules      # LU.b and the wide-line spacing rules on the drawn core
 make crossings  # the full benches at the crossings, outside CI, into doc/crossings.rst
+make flow       # the stock OpenROAD flow on the sequencer into build/flow, with its slack and violations
+make model-params  # copies the model's fitted parameters of the last signoff run into model/params/
+make figures    # the datasheet's plots from the last signoff run and the drawn core
 ```
 
 `make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit c2dcf0d with an empty HOME it passed in 25.2 minutes on this machine (8 cores), 168.9 CPU-minutes.
 
 ## CPU time
 
-The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt`, one ngspice run each, with one thread a run. The Extracted column was measured on the sources of the commit that last changed this table, and the Schematic column on commit 7c356b2, before the core was drawn. `stress` was timed at fast_cold in `signoff/vco_crossings.toml`, and `wakeup` is the mean of its four corners (71.1 CPU-minutes in all). The plan's figure is its estimate for one run of the bench at one corner.
+The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt`, with one thread a ngspice run. The Extracted column was measured on the extracted core: `tuning`, `pushing` and `model` on the sources of the commit that last changed this table, the others on commit eac2113 with the same circuit. The Schematic column was measured on commit 7c356b2, before the core was drawn. `stress` was timed at fast_cold in `signoff/vco_crossings.toml` on 10 ns transients, `wakeup` is the mean of its four corners (71.1 CPU-minutes in all), and `model` is the mean of its four corners run together on 8 cores (44.7 CPU-minutes in all). The flow and the sequencer's testbench take about 62 s and 30 s. The plan's figure is its estimate for one run of the bench at one corner.
 
 | Bench | One run | Extracted | Schematic | Plan |
 |---|---|---|---|---|
 | `line` | one AC sweep | 1 s | 0.1 s | not estimated |
-| `tuning` | 16 transients of 5.2 ns kept out of 10 ns | 208 s | 98 s | 3 min |
+| `tuning` | 16 transients of 5.2 ns kept out of 8 ns (10 ns on the schematic) | 157 s | 98 s | 3 min |
 | `startup` | 16 AC sweeps | 23 s | 6 s | 0.5 min |
-| `pushing` | 36 transients of 10 ns | 471 s | 276 s | 1 min (6 transients) |
+| `pushing` | 36 transients of 8 ns (10 ns on the schematic) | 346 s | 276 s | 1 min (6 transients) |
 | `wakeup` | one 1.14 us transient with two wake-ups and the sequencer in d_cosim | about 1070 s | 937 s | 8 min |
 | `powerdown` | two 200 ns transients | 5 s | 2 s | within 20 min shared with the model, sequencer and flow |
 | `biasstart` | two 500 ns transients at a 20 ps step, core off | 99 s | 69 s | not estimated |
 | `codestep` | one 110 ns transient | 146 s | 84 s | not estimated |
 | `stress` | 4 transients of 10 ns | 61 s | 25 s | not estimated |
+| `model` | 67 transients of 7.1 ns, one quiet 800 ns transient, one AC sweep, Icarus, three noise points | about 670 s | | within 20 min shared with the sequencer and flow |
 
-Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key). The wake-up still dominates, so it now runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. A 2 ps run of it at tt did not finish within its 25-minute time-out. The whole `signoff run signoff/vco.toml` took 153.3 CPU-minutes, or 20.4 minutes on 8 cores, against 121.6 CPU-minutes and 19.5 minutes on the schematic.
+Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key). The wake-up still dominates, so it now runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. A 2 ps run of it at tt did not finish within its 25-minute time-out. The tuning and pushing transients were then cut from 10 to 8 ns, since the frequency read in the last 5 ns moves by under 2 MHz between the two. `make signoff`, which runs the three configurations side by side, took 189.2 CPU-minutes, or 27.2 minutes on 8 cores, with four of the model bench's ngspice runs at once. Before the model, the flow and the sequencer's testbench, `signoff run signoff/vco.toml` took 153.3 CPU-minutes, or 20.4 minutes, against 121.6 CPU-minutes and 19.5 minutes on the schematic.
