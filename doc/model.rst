@@ -138,7 +138,9 @@ point and the tank's Q, plus four FM paths, each printed: the noise on
 TAILBIAS and the tail's own low-frequency noise through the measured
 conversion of tail current to frequency, the gate returns through Kv, and the
 VOFF and VON string and the bank returns through the measured conversion of
-VOFF to frequency. It is an estimate, since ngspice has no periodic noise
+VOFF to frequency. Kv is taken from the transistor points beside the
+estimate's Vtune, not from the fitted curve, because a fit that cannot follow
+the circuit (as under the planted bank fault) can leave that curve flat. It is an estimate, since ngspice has no periodic noise
 analysis. The check that the kit's poly resistors make their thermal noise in
 ``.noise`` runs each time, and every noise deck uses Sparse 1.3 (KLU stops
 ``.noise``).

@@ -10,7 +10,10 @@ rm -rf "$output"/{logs,objects,reports,results}
 mkdir -p "$output"
 
 # Make runs inside the output folder, so that nothing lands in the caller's folder.
+# The flow's make must not join a caller's parallel make: under its job server
+# the flow lost its floorplan step (no rule for 2_1_floorplan.sdc).
 cd "$output"
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$flow_dir/config.mk" \
     WORK_HOME="$output" \
