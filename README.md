@@ -112,7 +112,7 @@ make model-params  # copies the model's fitted parameters of the last signoff ru
 make figures    # the datasheet's plots from the last signoff run and the drawn core
 ```
 
-`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit c2dcf0d with an empty HOME it passed in 25.2 minutes on this machine (8 cores), 168.9 CPU-minutes.
+`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit b423e12 with an empty HOME it passed in 26.0 minutes on this machine (8 cores), 187.2 CPU-minutes, with SIGNOFF PASS for all three configurations.
 
 ## CPU time
 
