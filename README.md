@@ -41,7 +41,7 @@ The drawn core, its wiring estimate and its extracted capacitance are described 
 
 ## Results
 
-Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `make check` on a clean clone of the commit that last changed this table, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS: every row is met but the stretch row, which gates nothing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps and 10 ns tuning transients. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
+Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `make check` on a clean clone of commit b423e12, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS: every row is met but the stretch row, which gates nothing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps and 10 ns tuning transients. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
