@@ -21,25 +21,25 @@ held to its limit at every crossing.
      - Value at each crossing
    * - oscillates_typical
      - at least 0 MHz
-     - fast_cold: 211.9160 (met); fast_hot_low: 190.0244 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
+     - fast_cold: 214.8289 (met); fast_hot_low: 189.9644 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
    * - oscillates
      - at least 0 MHz
-     - fast_cold: 211.9160 (met); fast_hot_low: 190.0244 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
+     - fast_cold: 214.8289 (met); fast_hot_low: 189.9644 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
    * - band_coverage
      - at least 0 MHz
-     - fast_cold: 99.2350 (met); fast_hot_low: 70.7276 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
+     - fast_cold: 97.9745 (met); fast_hot_low: 70.6460 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
    * - band_coverage_mismatch
      - at least 0 MHz
-     - fast_cold: 99.2350 (met); fast_hot_low: 70.7276 (met); slow_bcs: 82.5545 (met); fast_wcs: 85.9465 (met)
+     - fast_cold: 97.9745 (met); fast_hot_low: 70.6460 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
    * - code_overlap
      - at least 0 MHz
-     - fast_cold: 307.1051 (met); fast_hot_low: 277.3810 (met); slow_bcs: 305.7755 (met); fast_wcs: 311.2554 (met)
+     - fast_cold: 308.6783 (met); fast_hot_low: 279.2019 (met); slow_bcs: 306.6291 (met); fast_wcs: 312.0262 (met)
    * - output_swing
      - at least 400 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
    * - output_swing_target
      - at least 500 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
    * - startup_margin
      - at least 2
      - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
@@ -51,43 +51,43 @@ held to its limit at every crossing.
      - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
    * - wakeup_time
      - at most 200 ns
-     - logic_low: 95.989 (met); logic_high: 91.659 (met)
+     - logic_low: 94.783 (met); logic_high: 91.659 (met)
    * - powerdown_current
      - at most 1 uA
      - fast_cold: 0.0106 (met); fast_hot_low: 0.3135 (met); slow_bcs: 0.0100 (met); fast_wcs: 0.0106 (met)
    * - supply_power
      - at most 12 mW
-     - fast_cold: 9.6857 (met); fast_hot_low: 9.1469 (met); slow_bcs: 8.3582 (met); fast_wcs: 8.7915 (met)
+     - fast_cold: 9.7175 (met); fast_hot_low: 9.1478 (met); slow_bcs: 8.3762 (met); fast_wcs: 8.8188 (met)
    * - ready_after_settle
      - at least 0 ns
-     - logic_low: 153.325 (met); logic_high: 158.103 (met)
+     - logic_low: 154.531 (met); logic_high: 158.102 (met)
    * - device_stress
      - at most 1.5 V
-     - fast_cold: 1.3955 (met); fast_hot_low: 1.3023 (met); slow_bcs: 1.3218 (met); fast_wcs: 1.3189 (met)
+     - fast_cold: 1.3955 (met); fast_hot_low: 1.3026 (met); slow_bcs: 1.3222 (met); fast_wcs: 1.3189 (met)
    * - switch_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0233 (met); fast_hot_low: 0.0704 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0079 (met)
+     - fast_cold: -0.0230 (met); fast_hot_low: 0.0701 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0080 (met)
    * - feed_ripple
      - at most 20 mV
-     - fast_cold: 6.058 (met); fast_hot_low: 4.036 (met); slow_bcs: 4.664 (met); fast_wcs: 5.541 (met)
+     - fast_cold: 7.248 (met); fast_hot_low: 5.720 (met); slow_bcs: 6.187 (met); fast_wcs: 6.738 (met)
    * - crossing_stress
      - at most 1.5 V
-     - fast_cold: 1.3955 (met); fast_hot_low: 1.3023 (met); slow_bcs: 1.3218 (met); fast_wcs: 1.3189 (met)
+     - fast_cold: 1.3955 (met); fast_hot_low: 1.3026 (met); slow_bcs: 1.3222 (met); fast_wcs: 1.3189 (met)
    * - crossing_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0233 (met); fast_hot_low: 0.0704 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0079 (met)
+     - fast_cold: -0.0230 (met); fast_hot_low: 0.0701 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0080 (met)
    * - crossing_feed_ripple
      - at most 20 mV
-     - fast_cold: 6.058 (met); fast_hot_low: 3.932 (met); slow_bcs: 4.664 (met); fast_wcs: 5.423 (met)
+     - fast_cold: 7.142 (met); fast_hot_low: 5.720 (met); slow_bcs: 6.187 (met); fast_wcs: 6.738 (met)
    * - crossing_output_swing
      - at least 400 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.37 (met); slow_bcs: 1242.25 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
    * - crossing_top_code
      - at least 5875 MHz
-     - fast_cold: 6086.9160 (met); fast_hot_low: 6082.7093 (met); slow_bcs: 6220.3590 (met); fast_wcs: 5960.9465 (met)
+     - fast_cold: 6089.8289 (met); fast_hot_low: 6084.6710 (met); slow_bcs: 6221.1893 (met); fast_wcs: 5963.4655 (met)
    * - crossing_bottom_code
      - at most 5725 MHz
-     - fast_cold: 5508.6146 (met); fast_hot_low: 5534.9756 (met); slow_bcs: 5642.4455 (met); fast_wcs: 5336.1164 (met)
+     - fast_cold: 5509.8024 (met); fast_hot_low: 5535.0356 (met); slow_bcs: 5642.1605 (met); fast_wcs: 5337.4558 (met)
 
 Bench stress
 ------------
@@ -101,220 +101,220 @@ Bench stress
      - slow_bcs
      - fast_wcs
    * - f_c0_v200_mhz
-     - 6086.9160
-     - 6082.7093
-     - 6220.3590
-     - 5960.9465
+     - 6089.8289
+     - 6084.6710
+     - 6221.1893
+     - 5963.4655
    * - f_c0_v1000_mhz
-     - 5722.5687
-     - 5752.7841
-     - 5855.2653
-     - 5579.6699
+     - 5723.7110
+     - 5752.8749
+     - 5855.1419
+     - 5581.4666
    * - f_c7_v200_mhz
-     - 5844.3723
-     - 5841.5657
-     - 5976.3577
-     - 5679.8599
+     - 5847.1428
+     - 5843.4521
+     - 5976.9711
+     - 5682.0429
    * - f_c7_v1000_mhz
-     - 5508.6146
-     - 5534.9756
-     - 5642.4455
-     - 5336.1164
+     - 5509.8024
+     - 5535.0356
+     - 5642.1605
+     - 5337.4558
    * - swing_c0_v200_mvpp
-     - 1713.39
-     - 1418.84
-     - 1334.74
+     - 1714.93
+     - 1420.22
+     - 1338.53
      - 1518.15
    * - swing_c0_v1000_mvpp
      - 1622.85
-     - 1310.37
-     - 1242.25
+     - 1310.67
+     - 1243.75
      - 1383.38
    * - swing_c7_v200_mvpp
-     - 1825.14
-     - 1519.85
-     - 1408.39
-     - 1641.24
+     - 1831.10
+     - 1520.80
+     - 1412.65
+     - 1641.69
    * - swing_c7_v1000_mvpp
-     - 1788.79
-     - 1438.39
-     - 1321.49
+     - 1789.02
+     - 1438.62
+     - 1323.43
      - 1519.97
    * - swing_mvpp
      - 1622.85
-     - 1310.37
-     - 1242.25
+     - 1310.67
+     - 1243.75
      - 1383.38
    * - power_mw
-     - 9.6857
-     - 9.1469
-     - 8.3582
-     - 8.7915
+     - 9.7175
+     - 9.1478
+     - 8.3762
+     - 8.8188
    * - feed_ripple_mv
-     - 6.058
-     - 3.932
-     - 4.664
-     - 5.423
+     - 7.142
+     - 5.720
+     - 6.187
+     - 6.738
    * - stress_buf_ds_n_v
-     - 1.0826
-     - 0.9311
-     - 0.9657
-     - 1.0419
+     - 1.0847
+     - 0.9320
+     - 0.9672
+     - 1.0422
    * - stress_buf_ds_p_v
-     - 1.0829
-     - 0.9308
-     - 0.9655
-     - 1.0418
+     - 1.0846
+     - 0.9318
+     - 0.9676
+     - 1.0420
    * - stress_buf_gd_n_v
-     - 0.8663
+     - 0.8662
      - 0.6982
-     - 0.6776
+     - 0.6779
      - 0.6902
    * - stress_buf_gd_p_v
      - 0.8653
-     - 0.6975
+     - 0.6976
      - 0.6773
      - 0.6896
    * - stress_buf_gs_n_v
      - 0.9644
-     - 0.8572
-     - 0.9360
+     - 0.8574
+     - 0.9366
      - 0.9006
    * - stress_buf_gs_p_v
      - 0.9639
-     - 0.8570
-     - 0.9361
+     - 0.8571
+     - 0.9365
      - 0.9005
    * - stress_pair_a_v
      - 1.3946
-     - 1.1862
-     - 1.2032
+     - 1.1865
+     - 1.2037
      - 1.1467
    * - stress_pair_b_v
      - 1.3955
      - 1.1872
-     - 1.2040
+     - 1.2046
      - 1.1474
    * - stress_pair_gd_v
      - 1.3856
-     - 1.1661
-     - 1.1841
+     - 1.1662
+     - 1.1845
      - 1.1369
    * - stress_sink_n_v
-     - 1.2197
-     - 0.9341
-     - 0.8633
+     - 1.2196
+     - 0.9344
+     - 0.8634
      - 1.1422
    * - stress_sink_p_v
      - 1.2195
-     - 0.9338
+     - 0.9342
      - 0.8631
      - 1.1419
    * - stress_sw0_ds_v
      - 0.5562
      - 0.4768
-     - 0.4958
+     - 0.4960
      - 0.5169
    * - stress_sw0_ga_v
-     - 1.2358
-     - 0.9386
-     - 0.9392
+     - 1.2357
+     - 0.9387
+     - 0.9393
      - 1.2314
    * - stress_sw0_gb_v
-     - 1.2364
+     - 1.2363
      - 0.9392
-     - 0.9398
+     - 0.9399
      - 1.2318
    * - stress_sw1_ds_v
      - 0.5555
      - 0.4763
-     - 0.4952
+     - 0.4954
      - 0.5163
    * - stress_sw1_ga_v
-     - 1.2257
-     - 0.9319
+     - 1.2256
+     - 0.9320
      - 0.9343
      - 1.2235
    * - stress_sw1_gb_v
-     - 1.2263
+     - 1.2262
      - 0.9325
-     - 0.9349
-     - 1.2238
+     - 0.9350
+     - 1.2239
    * - stress_sw2_ds_v
      - 0.5527
      - 0.4739
-     - 0.4928
+     - 0.4929
      - 0.5140
    * - stress_sw2_ga_v
      - 1.2199
      - 0.9278
-     - 0.9314
-     - 1.2190
+     - 0.9315
+     - 1.2191
    * - stress_sw2_gb_v
-     - 1.2205
+     - 1.2204
      - 0.9286
      - 0.9322
      - 1.2195
    * - stress_tail_ds_v
-     - 0.8594
-     - 0.6326
-     - 0.5831
-     - 0.8966
+     - 0.8627
+     - 0.6342
+     - 0.5838
+     - 0.9035
    * - stress_tail_gd_v
-     - 0.2655
-     - 0.3064
-     - 0.4291
-     - 0.3339
+     - 0.2685
+     - 0.3068
+     - 0.4301
+     - 0.3404
    * - stress_var_a_v
      - 1.3504
-     - 1.3023
-     - 1.3218
+     - 1.3025
+     - 1.3222
      - 1.3189
    * - stress_var_b_v
      - 1.3503
-     - 1.3022
-     - 1.3216
+     - 1.3026
+     - 1.3220
      - 1.3188
    * - floor_sw0_a_v
-     - -0.0166
-     - 0.0745
+     - -0.0163
+     - 0.0744
      - 0.0911
-     - 0.0126
+     - 0.0127
    * - floor_sw0_b_v
-     - -0.0166
+     - -0.0164
      - 0.0743
-     - 0.0909
-     - 0.0125
+     - 0.0910
+     - 0.0128
    * - floor_sw1_a_v
-     - -0.0216
-     - 0.0714
-     - 0.0889
+     - -0.0213
+     - 0.0712
+     - 0.0888
      - 0.0091
    * - floor_sw1_b_v
-     - -0.0217
-     - 0.0712
+     - -0.0214
+     - 0.0710
      - 0.0886
-     - 0.0090
+     - 0.0091
    * - floor_sw2_a_v
-     - -0.0231
-     - 0.0705
-     - 0.0883
+     - -0.0230
+     - 0.0703
+     - 0.0881
      - 0.0080
    * - floor_sw2_b_v
-     - -0.0233
-     - 0.0704
+     - -0.0230
+     - 0.0701
      - 0.0880
-     - 0.0079
+     - 0.0080
    * - stress_peak_v
      - 1.3955
-     - 1.3023
-     - 1.3218
+     - 1.3026
+     - 1.3222
      - 1.3189
    * - node_floor_v
-     - -0.0233
-     - 0.0704
+     - -0.0230
+     - 0.0701
      - 0.0880
-     - 0.0079
+     - 0.0080
    * - dead_points
      - 0
      - 0
@@ -333,355 +333,355 @@ Bench tuning
      - slow_bcs
      - fast_wcs
    * - f_c0_v200_mhz
-     - 6086.9160
-     - 6082.7093
-     - 6220.3590
-     - 5960.9465
+     - 6089.8289
+     - 6084.6710
+     - 6221.1893
+     - 5963.4655
    * - f_c0_v1000_mhz
-     - 5722.5687
-     - 5752.7841
-     - 5855.2653
-     - 5579.6699
+     - 5723.7110
+     - 5752.8749
+     - 5855.1419
+     - 5581.4666
    * - f_c1_v200_mhz
-     - 6048.9789
-     - 6044.9479
-     - 6181.6129
-     - 5916.9690
+     - 6051.7688
+     - 6046.8658
+     - 6182.3584
+     - 5919.8192
    * - f_c1_v1000_mhz
-     - 5689.2815
-     - 5718.9238
-     - 5821.8126
-     - 5542.0454
+     - 5690.3898
+     - 5719.0064
+     - 5821.6748
+     - 5543.7380
    * - f_c2_v200_mhz
-     - 6012.5102
-     - 6008.9155
-     - 6145.0356
-     - 5874.6140
+     - 6015.2401
+     - 6010.7955
+     - 6145.7504
+     - 5877.2883
    * - f_c2_v1000_mhz
-     - 5657.2971
-     - 5686.5863
-     - 5790.0819
-     - 5505.6538
+     - 5658.3703
+     - 5686.6672
+     - 5789.9405
+     - 5507.2563
    * - f_c3_v200_mhz
-     - 5976.5667
-     - 5973.0727
-     - 6108.4074
-     - 5832.9772
+     - 5979.2299
+     - 5975.0046
+     - 6109.1233
+     - 5835.6263
    * - f_c3_v1000_mhz
-     - 5625.7650
-     - 5654.2724
-     - 5758.2715
-     - 5469.7040
+     - 5627.0255
+     - 5654.3540
+     - 5758.0936
+     - 5471.2854
    * - f_c4_v200_mhz
-     - 5942.4332
-     - 5939.3170
-     - 6074.4013
-     - 5793.1851
+     - 5945.0358
+     - 5941.2092
+     - 6075.0616
+     - 5795.7186
    * - f_c4_v1000_mhz
-     - 5596.1379
-     - 5623.8540
-     - 5728.5781
-     - 5435.3854
+     - 5597.3687
+     - 5623.9255
+     - 5728.3768
+     - 5436.8926
    * - f_c5_v200_mhz
-     - 5908.7946
-     - 5905.7012
-     - 6040.4220
-     - 5754.3905
+     - 5911.6320
+     - 5907.5776
+     - 6041.0494
+     - 5756.7214
    * - f_c5_v1000_mhz
-     - 5566.1965
-     - 5593.4212
-     - 5698.8307
-     - 5401.4670
+     - 5567.4297
+     - 5593.4941
+     - 5698.6147
+     - 5402.8960
    * - f_c6_v200_mhz
-     - 5876.3942
-     - 5873.6012
-     - 6008.2874
-     - 5716.7657
+     - 5879.1210
+     - 5875.4772
+     - 6008.9134
+     - 5719.0880
    * - f_c6_v1000_mhz
-     - 5537.2672
-     - 5564.1847
-     - 5670.5822
-     - 5368.6046
+     - 5538.4646
+     - 5564.2501
+     - 5670.3420
+     - 5370.0168
    * - f_c7_v200_mhz
-     - 5844.3723
-     - 5841.5657
-     - 5976.3577
-     - 5679.8599
+     - 5847.1428
+     - 5843.4521
+     - 5976.9711
+     - 5682.0429
    * - f_c7_v1000_mhz
-     - 5508.6146
-     - 5534.9756
-     - 5642.4455
-     - 5336.1164
+     - 5509.8024
+     - 5535.0356
+     - 5642.1605
+     - 5337.4558
    * - swing_c0_v200_mvpp
-     - 1713.39
-     - 1418.84
-     - 1334.74
+     - 1714.93
+     - 1420.22
+     - 1338.53
      - 1518.15
    * - swing_c0_v1000_mvpp
      - 1622.85
-     - 1310.37
-     - 1242.25
+     - 1310.67
+     - 1243.75
      - 1383.38
    * - swing_c1_v200_mvpp
-     - 1732.58
-     - 1437.23
-     - 1348.81
-     - 1537.71
+     - 1735.52
+     - 1438.42
+     - 1352.61
+     - 1537.76
    * - swing_c1_v1000_mvpp
      - 1650.09
-     - 1331.98
-     - 1257.13
+     - 1332.10
+     - 1258.64
      - 1405.03
    * - swing_c2_v200_mvpp
-     - 1749.33
-     - 1452.08
-     - 1360.21
-     - 1555.64
+     - 1753.11
+     - 1453.48
+     - 1363.93
+     - 1555.96
    * - swing_c2_v1000_mvpp
-     - 1675.09
+     - 1675.44
      - 1350.11
-     - 1268.98
+     - 1270.57
      - 1424.14
    * - swing_c3_v200_mvpp
-     - 1767.46
-     - 1468.13
-     - 1372.09
-     - 1574.46
+     - 1770.71
+     - 1469.44
+     - 1376.45
+     - 1574.62
    * - swing_c3_v1000_mvpp
      - 1701.86
-     - 1370.09
-     - 1282.03
+     - 1370.40
+     - 1283.80
      - 1444.74
    * - swing_c4_v200_mvpp
-     - 1782.94
-     - 1481.24
-     - 1381.79
+     - 1786.71
+     - 1482.92
+     - 1385.95
      - 1591.81
    * - swing_c4_v1000_mvpp
-     - 1722.98
-     - 1387.04
-     - 1292.04
+     - 1723.27
+     - 1387.60
+     - 1293.76
      - 1463.15
    * - swing_c5_v200_mvpp
-     - 1797.77
-     - 1495.78
-     - 1392.63
-     - 1609.10
+     - 1802.72
+     - 1496.86
+     - 1396.39
+     - 1609.46
    * - swing_c5_v1000_mvpp
-     - 1746.34
-     - 1405.33
-     - 1303.63
+     - 1746.38
+     - 1405.99
+     - 1305.42
      - 1483.15
    * - swing_c6_v200_mvpp
-     - 1811.87
-     - 1507.27
-     - 1400.30
-     - 1625.12
+     - 1816.87
+     - 1508.60
+     - 1404.09
+     - 1625.35
    * - swing_c6_v1000_mvpp
-     - 1767.49
-     - 1421.12
-     - 1312.06
+     - 1767.56
+     - 1421.20
+     - 1313.96
      - 1501.07
    * - swing_c7_v200_mvpp
-     - 1825.14
-     - 1519.85
-     - 1408.39
-     - 1641.24
+     - 1831.10
+     - 1520.80
+     - 1412.65
+     - 1641.69
    * - swing_c7_v1000_mvpp
-     - 1788.79
-     - 1438.39
-     - 1321.49
+     - 1789.02
+     - 1438.62
+     - 1323.43
      - 1519.97
    * - bracket_mhz
-     - 211.9160
-     - 190.0244
-     - 82.5545
-     - 85.9465
+     - 214.8289
+     - 189.9644
+     - 82.8395
+     - 88.4655
    * - band_margin_mhz
-     - 99.2350
-     - 70.7276
-     - 82.5545
-     - 85.9465
+     - 97.9745
+     - 70.6460
+     - 82.8395
+     - 88.4655
    * - overlap_mhz
-     - 307.1051
-     - 277.3810
-     - 305.7755
-     - 311.2554
+     - 308.6783
+     - 279.2019
+     - 306.6291
+     - 312.0262
    * - swing_mvpp
      - 1622.85
-     - 1310.37
-     - 1242.25
+     - 1310.67
+     - 1243.75
      - 1383.38
    * - power_mw
-     - 9.6857
-     - 9.1469
-     - 8.3582
-     - 8.7915
+     - 9.7175
+     - 9.1478
+     - 8.3762
+     - 8.8188
    * - feed_ripple_mv
-     - 6.058
-     - 4.036
-     - 4.664
-     - 5.541
+     - 7.248
+     - 5.720
+     - 6.187
+     - 6.738
    * - stress_buf_ds_n_v
-     - 1.0826
-     - 0.9311
-     - 0.9657
-     - 1.0419
+     - 1.0847
+     - 0.9320
+     - 0.9672
+     - 1.0422
    * - stress_buf_ds_p_v
-     - 1.0829
-     - 0.9308
-     - 0.9655
-     - 1.0418
+     - 1.0846
+     - 0.9318
+     - 0.9676
+     - 1.0420
    * - stress_buf_gd_n_v
-     - 0.8663
+     - 0.8662
      - 0.6982
-     - 0.6776
+     - 0.6779
      - 0.6902
    * - stress_buf_gd_p_v
      - 0.8653
-     - 0.6975
+     - 0.6976
      - 0.6773
      - 0.6896
    * - stress_buf_gs_n_v
      - 0.9644
-     - 0.8572
-     - 0.9360
+     - 0.8574
+     - 0.9366
      - 0.9006
    * - stress_buf_gs_p_v
      - 0.9639
-     - 0.8570
-     - 0.9361
+     - 0.8571
+     - 0.9365
      - 0.9005
    * - stress_pair_a_v
      - 1.3946
-     - 1.1862
-     - 1.2032
+     - 1.1865
+     - 1.2037
      - 1.1467
    * - stress_pair_b_v
      - 1.3955
      - 1.1872
-     - 1.2040
+     - 1.2046
      - 1.1474
    * - stress_pair_gd_v
      - 1.3856
-     - 1.1661
-     - 1.1841
+     - 1.1662
+     - 1.1845
      - 1.1369
    * - stress_sink_n_v
-     - 1.2197
-     - 0.9341
-     - 0.8633
+     - 1.2196
+     - 0.9344
+     - 0.8634
      - 1.1422
    * - stress_sink_p_v
      - 1.2195
-     - 0.9338
+     - 0.9342
      - 0.8631
      - 1.1419
    * - stress_sw0_ds_v
      - 0.6054
-     - 0.5137
-     - 0.5192
+     - 0.5139
+     - 0.5194
      - 0.5516
    * - stress_sw0_ga_v
-     - 1.2358
+     - 1.2357
      - 0.9443
-     - 0.9392
+     - 0.9393
      - 1.2314
    * - stress_sw0_gb_v
-     - 1.2364
-     - 0.9567
-     - 0.9429
+     - 1.2363
+     - 0.9569
+     - 0.9432
      - 1.2318
    * - stress_sw1_ds_v
      - 0.5964
-     - 0.5074
-     - 0.5158
+     - 0.5075
+     - 0.5159
      - 0.5452
    * - stress_sw1_ga_v
-     - 1.2257
-     - 0.9322
+     - 1.2256
+     - 0.9324
      - 0.9343
      - 1.2235
    * - stress_sw1_gb_v
-     - 1.2263
-     - 0.9447
-     - 0.9350
-     - 1.2238
+     - 1.2262
+     - 0.9449
+     - 0.9351
+     - 1.2239
    * - stress_sw2_ds_v
      - 0.5784
-     - 0.4938
-     - 0.5072
+     - 0.4940
+     - 0.5075
      - 0.5323
    * - stress_sw2_ga_v
      - 1.2199
      - 0.9278
-     - 0.9314
-     - 1.2190
+     - 0.9315
+     - 1.2191
    * - stress_sw2_gb_v
-     - 1.2205
+     - 1.2204
      - 0.9356
      - 0.9324
      - 1.2195
    * - stress_tail_ds_v
-     - 0.8594
-     - 0.6326
-     - 0.5831
-     - 0.8966
+     - 0.8627
+     - 0.6342
+     - 0.5838
+     - 0.9035
    * - stress_tail_gd_v
-     - 0.2655
-     - 0.3064
-     - 0.4291
-     - 0.3339
+     - 0.2685
+     - 0.3068
+     - 0.4301
+     - 0.3404
    * - stress_var_a_v
      - 1.3504
-     - 1.3023
-     - 1.3218
+     - 1.3025
+     - 1.3222
      - 1.3189
    * - stress_var_b_v
      - 1.3503
-     - 1.3022
-     - 1.3216
+     - 1.3026
+     - 1.3220
      - 1.3188
    * - floor_sw0_a_v
-     - -0.0166
-     - 0.0745
+     - -0.0163
+     - 0.0744
      - 0.0911
-     - 0.0126
+     - 0.0127
    * - floor_sw0_b_v
-     - -0.0166
+     - -0.0164
      - 0.0743
-     - 0.0909
-     - 0.0125
+     - 0.0910
+     - 0.0128
    * - floor_sw1_a_v
-     - -0.0216
-     - 0.0714
-     - 0.0889
+     - -0.0213
+     - 0.0712
+     - 0.0888
      - 0.0091
    * - floor_sw1_b_v
-     - -0.0217
-     - 0.0712
+     - -0.0214
+     - 0.0710
      - 0.0886
-     - 0.0090
+     - 0.0091
    * - floor_sw2_a_v
-     - -0.0231
-     - 0.0705
-     - 0.0883
+     - -0.0230
+     - 0.0703
+     - 0.0881
      - 0.0080
    * - floor_sw2_b_v
-     - -0.0233
-     - 0.0704
+     - -0.0230
+     - 0.0701
      - 0.0880
-     - 0.0079
+     - 0.0080
    * - stress_peak_v
      - 1.3955
-     - 1.3023
-     - 1.3218
+     - 1.3026
+     - 1.3222
      - 1.3189
    * - node_floor_v
-     - -0.0233
-     - 0.0704
+     - -0.0230
+     - 0.0701
      - 0.0880
-     - 0.0079
+     - 0.0080
    * - dead_points
      - 0
      - 0
@@ -902,71 +902,71 @@ Bench wakeup
      - logic_low
      - logic_high
    * - t_core_ns_c0_v600
-     - 250.935
-     - 250.441
+     - 250.939
+     - 250.443
    * - t_ready_ns_c0_v600
-     - 500.249
-     - 500.203
+     - 500.253
+     - 500.204
    * - final_freq_mhz_c0_v600
-     - 5801.9375
-     - 5792.0022
+     - 5801.9580
+     - 5792.0498
    * - final_amp_mv_c0_v600
-     - 715.19
-     - 653.31
+     - 715.23
+     - 653.44
    * - settle_ns_c0_v600
-     - 95.989
+     - 94.783
      - 91.659
    * - ready_margin_ns_c0_v600
-     - 153.325
-     - 158.103
+     - 154.531
+     - 158.102
    * - kick_mv_c0_v600
-     - 0.0693
-     - 0.4006
+     - 0.0690
+     - 0.4002
    * - tailbias_dip_mv_c0_v600
-     - 23.170
-     - 147.479
+     - 23.228
+     - 147.528
    * - freq_error_200ns_mhz_c0_v600
-     - 0.0867
-     - 0.1037
+     - 0.0527
+     - 0.0769
    * - t_core_ns_c7_v1000
-     - 850.959
-     - 850.447
+     - 850.964
+     - 850.450
    * - t_ready_ns_c7_v1000
-     - 1100.248
-     - 1100.204
+     - 1100.255
+     - 1100.205
    * - final_freq_mhz_c7_v1000
-     - 5486.2680
-     - 5483.5688
+     - 5486.2666
+     - 5483.5671
    * - final_amp_mv_c7_v1000
-     - 759.69
-     - 680.33
+     - 760.18
+     - 680.70
    * - settle_ns_c7_v1000
-     - 91.346
-     - 91.037
+     - 91.165
+     - 91.035
    * - ready_margin_ns_c7_v1000
-     - 157.944
-     - 158.721
+     - 158.126
+     - 158.720
    * - kick_mv_c7_v1000
      - 0.0687
-     - 0.3759
+     - 0.3743
    * - tailbias_dip_mv_c7_v1000
-     - 26.523
-     - 169.488
+     - 26.912
+     - 170.651
    * - freq_error_200ns_mhz_c7_v1000
-     - -0.0546
-     - 0.1079
+     - -0.0564
+     - 0.1399
    * - settle_ns
-     - 95.989
+     - 94.783
      - 91.659
    * - ready_margin_ns
-     - 153.325
-     - 158.103
+     - 154.531
+     - 158.102
    * - kick_mv
-     - 0.0693
-     - 0.4006
+     - 0.0690
+     - 0.4002
    * - tailbias_dip_mv
-     - 26.523
-     - 169.488
+     - 26.912
+     - 170.651
    * - freq_error_200ns_mhz
-     - 0.0867
-     - 0.1079
+     - -0.0564
+     - 0.1399

@@ -84,7 +84,7 @@ The project's own rows in the same run hold the swing window, the supply feed, t
 
 The phase-noise estimate misses the stretch row by about 19 dB, from the PTAT loop's noise on TAILBIAS through the varactor's amplitude-to-frequency conversion at Vtune 0.2 V (`doc/failure_phase_noise_tailbias.rst`). It gates nothing and stands in `signoff/pending`, with the fill marker that the kit's extraction cannot take. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 340 to 380 MHz of tuning per code.
 
-The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench CI runs on the extracted core. In its last run the peak device stress was 1.396 V at fast_cold, the top of the range (code 0, Vtune 0.2 V) 5963.5 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5642.2 MHz at slow_bcs, so the band keeps about 85 MHz at each end there. `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run, on the 10 ns tuning transients before they were shortened to 8 ns, every row held at every crossing, with the band covered by at least 70.7 MHz (fast_hot_low) and bracketed by at least 82.6 MHz (slow_bcs).
+The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench CI runs on the extracted core. In its last run the peak device stress was 1.396 V at fast_cold, the top of the range (code 0, Vtune 0.2 V) 5963.5 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5642.2 MHz at slow_bcs, so the band keeps about 85 MHz at each end there. `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 70.6 MHz (fast_hot_low) and bracketed by at least 82.8 MHz (slow_bcs).
 
 ### Model, sequencer and flow
 
