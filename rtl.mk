@@ -9,6 +9,7 @@ RTL_BENCH    := tb/vco_sequencer_tb.sv
 MODEL_SOURCE := model/vco_model.sv
 MODEL_PARAMS := model/params/tt.txt
 MODEL_BENCH  := tb/vco_sequencer_model_tb.sv
+BENCH_SHARED := tb/sequencer_bench.svh
 MODEL_RUNNER := tb/run_sequencer.sh
 MODEL_SMOKE  := tb/vco_model_smoke.sv
 
@@ -25,9 +26,9 @@ $(RTL_BUILD)/vco_sequencer.vvp: $(RTL_SOURCE)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s vco_sequencer -o $@ $(RTL_SOURCE)
 
-$(RTL_BUILD)/vco_sequencer_tb.vvp: $(RTL_BENCH) $(RTL_SOURCE)
+$(RTL_BUILD)/vco_sequencer_tb.vvp: $(RTL_BENCH) $(BENCH_SHARED) $(RTL_SOURCE)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s vco_sequencer_tb -o $@ $(RTL_BENCH) $(RTL_SOURCE)
+	$(IVERILOG) -g2012 -Wall -I tb -s vco_sequencer_tb -o $@ $(RTL_BENCH) $(RTL_SOURCE)
 
 # TESTBENCH
 
@@ -61,7 +62,7 @@ endef
 rtl-model-sim:
 	$(rtl_run_model_bench)
 
-$(RTL_BUILD)/vco_sequencer_model_tb.pass: $(MODEL_RUNNER) $(MODEL_BENCH) $(RTL_SOURCE) $(MODEL_SOURCE) $(MODEL_PARAMS)
+$(RTL_BUILD)/vco_sequencer_model_tb.pass: $(MODEL_RUNNER) $(MODEL_BENCH) $(BENCH_SHARED) $(RTL_SOURCE) $(MODEL_SOURCE) $(MODEL_PARAMS)
 	$(rtl_run_model_bench)
 
 # VERILATOR

@@ -12,16 +12,17 @@ read -80.8 to -82.5 dBc/Hz, the same way.
 Cause
 -----
 
-TAILBIAS carries 116 nV/rtHz at 1 MHz at tt. Only 10 nV/rtHz of it is the
-6.5 kOhm filter resistor. The rest is the PTAT loop's own devices (the
-amplifier about 43 %, the output mirror about 31 %, the PTAT resistor about
-10 % of the power), which the 40 ns filter passes, because its corner lies near
-4 MHz. The wake-up needs that short filter (failure note on the frozen tail
-bias). The tail turns each volt of TAILBIAS into gm / I of relative current,
-and at Vtune 0.2 V, where only one peak of the swing reaches the C-V edge, 1 %
-of tail current moves the frequency by 2.6 MHz (0.8 MHz at 0.6 V, 2.2 MHz at
-1.0 V, code 4). That is the same
-conversion that sets the supply pushing.
+TAILBIAS carries 116 nV/rtHz at 1 MHz at tt, of which 10 nV/rtHz is the 6.5
+kOhm filter resistor (the bench prints both). The rest is the PTAT loop's own
+devices, which the 40 ns filter passes, because its corner lies near 4 MHz.
+Their shares of the power, read from the per-device vectors of the TAILBIAS
+noise run that the model bench writes at tt, code 4, Vtune 0.2 V, are about 43
+% for the amplifier, 31 % for the output mirror and 10 % for the PTAT resistor.
+The wake-up needs that short filter (failure note on the frozen tail bias). The
+tail turns each volt of TAILBIAS into gm / I of relative current, and at Vtune
+0.2 V, where only one peak of the swing reaches the C-V edge, 1 % of tail
+current moves the frequency by 2.6 MHz (0.8 MHz at 0.6 V, 2.2 MHz at 1.0 V,
+code 4). That is the same conversion that sets the supply pushing.
 
 The first estimate also read this path 20 times too low. It took the
 conversion from a 5 % step of IBIAS, but the PTAT loop sets the tail, so that

@@ -26,7 +26,7 @@ FIT_STEP_TUNES = (0.2, 1.0)  # ends, where the amplitude moves the frequency mos
 CHECK_STEP_TUNES = (0.3, 0.9)
 NOISE_TUNES = (0.2, 0.6, 1.0)
 STRING_STEP_UA = 5.0  # into VOFF, which moves the VON tap of the same string with it
-TAIL_STEP_UA = 2.0  # into the tail's reference, about 4 % of the tail; IBIAS moves the tail little, as the PTAT loop sets it
+TAIL_STEP_UA = 2.0  # into the tail's reference, 3.5 % of the tail at tt; IBIAS moves the tail little, as the PTAT loop sets it
 F_REF = 5.8e9
 KICK_V = 1e-3  # the specification's largest imbalance at en_core
 
@@ -95,18 +95,24 @@ def run_points(folder, env, name, points):
     return measured
 
 
-def settling_time(t, x, start, stop):
-    """Area over height of the departure from the final value: tau for an exponential.
-
-    A delay between start and the first movement counts in, as the model has none of its own.
-    """
+def departure(t, x, start, stop):
+    """Times, distance from the final value and index of its peak, within start to stop."""
     inside = (t >= start) & (t <= stop)
     times, values = t[inside], x[inside]
     error = np.abs(values - values[-1])
     peak = int(np.argmax(error))
     if error[peak] < 1e-4:
         raise BenchError(f"no step to time after {start * 1e9:g} ns")
-    tail = values[-max(len(values) // 10, 2):]
+    return times, error, peak
+
+
+def settling_time(t, x, start, stop):
+    """Area over height of the departure from the final value: tau for an exponential.
+
+    A delay between start and the first movement counts in, as the model has none of its own.
+    """
+    times, error, peak = departure(t, x, start, stop)
+    tail = x[(t >= start) & (t <= stop)][-max(len(times) // 10, 2):]
     if tail.max() - tail.min() > 0.01 * error[peak]:
         raise BenchError(f"not settled by {stop * 1e9:g} ns")
     return float(np.trapezoid(error[peak:], times[peak:]) / error[peak])
@@ -114,12 +120,7 @@ def settling_time(t, x, start, stop):
 
 def decay_time(t, x, start, stop):
     """Time constant of the exponential tail after a peak, from 40 % down to 5 % of the peak."""
-    inside = (t >= start) & (t <= stop)
-    times, values = t[inside], x[inside]
-    error = np.abs(values - values[-1])
-    peak = int(np.argmax(error))
-    if error[peak] < 1e-4:
-        raise BenchError(f"no step to time after {start * 1e9:g} ns")
+    times, error, peak = departure(t, x, start, stop)
     after = np.arange(len(error)) > peak
     band = after & (error < 0.4 * error[peak]) & (error > 0.05 * error[peak])
     if np.count_nonzero(band) < 10 or error[-1] > 0.05 * error[peak]:
@@ -160,19 +161,12 @@ def run_tank_ac(folder, env):
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"alterparam bit2 = {(STEP_CODE >> 2) & 1}", "alterparam vtune_mv = 600", "reset",
         "ac lin 801 4g 8g",
-        *(f"let {name}_{part} = {part}(i(v{name[1:]}a))"
-          for name in ("yline", "ybuf", "yon", "yoff") for part in ("real", "imag")),
-        "wrdata tank_ac.txt " + " ".join(f"{name}_{part}" for name in ("yline", "ybuf", "yon", "yoff")
-                                          for part in ("real", "imag")),
+        *(f"let {column} = {'real' if column.endswith('_re') else 'imag'}(i(v{column[1:-3]}a))"
+          for column in startup.COLUMNS),
+        "wrdata tank_ac.txt " + " ".join(startup.COLUMNS),
         ".endc"))
     deck.run(folder, "tank_ac", circuit + "\n" + control)
-    columns = [f"{name}_{part}" for name in ("yline", "ybuf", "yon", "yoff") for part in ("real", "imag")]
-    table = vcomeas.read_table(folder / "tank_ac.txt", columns, scale="frequency")
-    renamed = vcomeas.Table(table.path, {
-        "frequency": table["frequency"],
-        **{f"{name}_{'re' if part == 'real' else 'im'}": table[f"{name}_{part}"]
-           for name in ("yline", "ybuf", "yon", "yoff") for part in ("real", "imag")}})
-    return tank_quality(renamed)
+    return tank_quality(vcomeas.read_table(folder / "tank_ac.txt", startup.COLUMNS, scale="frequency"))
 
 
 def tank_quality(table):
@@ -346,6 +340,8 @@ def measure(folder):
     for name in ("leeson_dbc_hz", "tailbias_fm_dbc_hz", "gate_return_fm_dbc_hz",
                  "bank_return_fm_dbc_hz", "tail_fm_dbc_hz", "phase_noise_dbc_hz"):
         figures.add(name, noise[name], ".2f")
+    figures.add("tailbias_noise_nv_rthz", noise["tailbias_noise_v_rthz"] * 1e9, ".2f")
+    figures.add("filter_noise_nv_rthz", noise["filter_noise_v_rthz"] * 1e9, ".2f")
 
     # The model's own figures
     figures.add("settle_ns", wake["settle_ns"], ".2f")

@@ -15,7 +15,6 @@ OFFSET_HZ = 1e6
 RATIO_LIMITS = (0.5, 2.0)
 TEST_RESISTORS = {"rppd": "w=1u l=27u", "rhigh": "w=0.5u l=17u"}  # gate returns, bank returns
 SENSE_F = 1e-3  # tail node to ground, an AC short from 1 MHz up
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 POINT_KEYS = ("code", "vtune", "vdd", "f0_hz", "tank_peak_v", "tank_q", "loss_s", "kv_hz_per_v",
               "kt_hz", "ks_hz_per_v")
 DEFAULT_POINT = {"code": 4, "vtune": 0.6, "vdd": 1.2, "f0_hz": 5.67e9, "tank_peak_v": 0.51,
@@ -216,21 +215,8 @@ def header_line(circuit):
 
 # RUNS
 
-def osdi_lines():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PhaseNoiseError("PDK_ROOT is not set, so the kit's OSDI models cannot be loaded")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    paths = [folder / name for name in OSDI]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise PhaseNoiseError(f"missing OSDI models: {', '.join(missing)}")
-    # Loading a model twice is harmless, so this holds with or without a .spiceinit.
-    return [f"pre_osdi {path}" for path in paths]
-
-
 def control(lines):
-    return "\n".join([".control", *osdi_lines(), "set num_threads=1", "set sqrnoise",
+    return "\n".join([".control", "set num_threads=1", "set sqrnoise",
                       "set filetype=ascii", *lines, ".endc"])
 
 
@@ -444,7 +430,9 @@ def estimate(folder, circuit, temp_c, point):
 # WHILE DESIGNING
 
 def main(arguments):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    # The kit's OSDI models load from the .spiceinit that signoff writes, as in every run of
+    # the model bench; SPICE_USERINIT_DIR names its folder.
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise PhaseNoiseError(f"not set: {', '.join(missing)}")

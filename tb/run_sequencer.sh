@@ -11,7 +11,7 @@ rm -f "$image" "$log"
 cd "$root" || exit 1
 
 # BUILD
-"${IVERILOG:-iverilog}" -g2012 -Wall -s vco_sequencer_model_tb -o "$image" \
+"${IVERILOG:-iverilog}" -g2012 -Wall -I tb -s vco_sequencer_model_tb -o "$image" \
   tb/vco_sequencer_model_tb.sv rtl/vco_sequencer.sv model/vco_model.sv || exit 1
 
 # RUN

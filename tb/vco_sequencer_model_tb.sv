@@ -4,13 +4,9 @@
 
 module vco_sequencer_model_tb;
 
-  localparam real PERIOD           = 25.0;  // 40 MHz
-  localparam int  CORE_CYCLES      = 5;
-  localparam int  BUFFER_CYCLES    = 2;
-  localparam int  FAST_HOLD_CYCLES = 2;
-  localparam int  READY_CYCLES     = 8;
+  `include "sequencer_bench.svh"
+
   localparam int  SYNC_CYCLES      = 3;     // wake to the first step, through the synchroniser
-  localparam int  WATCHDOG_CYCLES  = 20000;
 
   // Settled output
   localparam real VDD            = 1.2;
@@ -21,19 +17,6 @@ module vco_sequencer_model_tb;
   localparam real DRIFT_FRACTION = 0.01;    // of the tolerance, between the last two samples
   localparam int  POINTS         = 6;
 
-  // Bit positions in the output vector, enables in power-down order
-  localparam int BIAS   = 4;
-  localparam int FAST   = 3;
-  localparam int CORE   = 2;
-  localparam int BUFFER = 1;
-  localparam int READY  = 0;
-
-  logic clk_ref = 1'b0;
-  logic rst_n   = 1'b1;
-  logic wake    = 1'b0;
-  logic en_bias, bias_fast, en_core, en_buf, ready;
-  logic [4:0] outputs;
-
   real        vdd   = VDD;
   real        vtune = 0.6;
   logic [2:0] band  = 3'd0;
@@ -42,26 +25,6 @@ module vco_sequencer_model_tb;
 
   real        vtune_points [3] = '{0.2, 0.6, 1.0};
   logic [2:0] band_points  [2] = '{3'd0, 3'd7};
-
-  int    cycle          = 0;
-  int    checks         = 0;
-  int    failures       = 0;
-  int    reset_unknowns = 0;
-  bit    reset_applied  = 0;
-  string scenario       = "start";
-  int    scenario_checks;
-  int    scenario_failures;
-
-  vco_sequencer sequencer (
-    .clk_ref   (clk_ref),
-    .rst_n     (rst_n),
-    .wake      (wake),
-    .en_bias   (en_bias),
-    .bias_fast (bias_fast),
-    .en_core   (en_core),
-    .en_buf    (en_buf),
-    .ready     (ready)
-  );
 
   vco_model #(.PARAMS("model/params/tt.txt")) model (
     .vdd       (vdd),
@@ -80,32 +43,12 @@ module vco_sequencer_model_tb;
     .idd_a     (idd_a)
   );
 
-  assign outputs = {en_bias, bias_fast, en_core, en_buf, ready};
-
-  always #(PERIOD / 2.0) clk_ref = ~clk_ref;
-
-  always @(posedge clk_ref) cycle <= cycle + 1;
-
   // CHECKING
-
-  task automatic check(input bit condition, input string message);
-    checks++;
-    scenario_checks++;
-    if (!condition) begin
-      failures++;
-      scenario_failures++;
-      $display("FAIL %s at cycle %0d: %s", scenario, cycle, message);
-    end
-  endtask
 
   task automatic begin_scenario(input string name);
     scenario          = name;
     scenario_checks   = 0;
     scenario_failures = 0;
-  endtask
-
-  task automatic end_scenario();
-    $display("scenario %s: %0d checks, %0d failed", scenario, scenario_checks, scenario_failures);
   endtask
 
   function automatic string signal_name(input int signal);
@@ -346,16 +289,6 @@ module vco_sequencer_model_tb;
 
   // STIMULUS
 
-  // Stimulus and checks act 1 ns after the falling clock edge, clear of the monitors
-  task automatic next_cycle();
-    @(negedge clk_ref);
-    #1;
-  endtask
-
-  task automatic run_cycles(input int count);
-    repeat (count) next_cycle();
-  endtask
-
   task automatic drive_wake(input logic level);
     wake = level;
     change_cycle.push_back(cycle);
@@ -482,17 +415,7 @@ module vco_sequencer_model_tb;
   initial begin
     int unknown_count;
 
-    fork
-      begin
-        repeat (WATCHDOG_CYCLES) @(posedge clk_ref);
-        failures++;
-        $display("FAIL %s: watchdog expired after %0d cycles", scenario, WATCHDOG_CYCLES);
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $finish;
-      end
-    join_none
+    start_watchdog();
 
     // RESET AT POWER-UP
     begin_scenario("reset_at_power_up");
@@ -575,15 +498,7 @@ module vco_sequencer_model_tb;
     foreach (final_known[i])
       check(final_known[i], $sformatf("no final values for %s", point_name(i)));
 
-    // RESULT
-    if (checks == 0) begin
-      failures++;
-      $display("FAIL no checks ran");
-    end
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $finish;
+    report();
   end
 
 endmodule

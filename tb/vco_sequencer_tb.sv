@@ -4,70 +4,16 @@
 
 module vco_sequencer_tb;
 
-  localparam real PERIOD           = 25.0;  // 40 MHz
-  localparam int  CORE_CYCLES      = 5;
-  localparam int  BUFFER_CYCLES    = 2;
-  localparam int  FAST_HOLD_CYCLES = 2;
-  localparam int  READY_CYCLES     = 8;
-  localparam int  WATCHDOG_CYCLES  = 20000;
-
-  // Bit positions in the output vector, enables in power-down order
-  localparam int BIAS   = 4;
-  localparam int FAST   = 3;
-  localparam int CORE   = 2;
-  localparam int BUFFER = 1;
-  localparam int READY  = 0;
-
-  logic clk_ref = 1'b0;
-  logic rst_n   = 1'b1;
-  logic wake    = 1'b0;
-  logic en_bias, bias_fast, en_core, en_buf, ready;
-  logic [4:0] outputs;
-
-  int    cycle          = 0;
-  int    checks         = 0;
-  int    failures       = 0;
-  int    reset_unknowns = 0;
-  bit    reset_applied  = 0;
-  string scenario       = "start";
-  int    scenario_checks;
-  int    scenario_failures;
+  `include "sequencer_bench.svh"
 
   // Edge records of the present scenario, in clk_ref cycles
   int rise_cycle [5];
   int fall_cycle [5];
   realtime ready_time;
 
-  vco_sequencer dut (
-    .clk_ref   (clk_ref),
-    .rst_n     (rst_n),
-    .wake      (wake),
-    .en_bias   (en_bias),
-    .bias_fast (bias_fast),
-    .en_core   (en_core),
-    .en_buf    (en_buf),
-    .ready     (ready)
-  );
-
-  assign outputs = {en_bias, bias_fast, en_core, en_buf, ready};
-
-  always #(PERIOD / 2.0) clk_ref = ~clk_ref;
-
-  always @(posedge clk_ref) cycle <= cycle + 1;
-
   always @(posedge ready) ready_time = $realtime;
 
   // CHECKING
-
-  task automatic check(input bit condition, input string message);
-    checks++;
-    scenario_checks++;
-    if (!condition) begin
-      failures++;
-      scenario_failures++;
-      $display("FAIL %s at cycle %0d: %s", scenario, cycle, message);
-    end
-  endtask
 
   task automatic check_cycle(input string what, input int actual, input int expected);
     check(actual == expected, $sformatf("%s at cycle %0d, expected %0d", what, actual, expected));
@@ -91,10 +37,6 @@ module vco_sequencer_tb;
     scenario_checks   = 0;
     scenario_failures = 0;
     clear_records();
-  endtask
-
-  task automatic end_scenario();
-    $display("scenario %s: %0d checks, %0d failed", scenario, scenario_checks, scenario_failures);
   endtask
 
   // EVERY-CYCLE INVARIANTS
@@ -130,7 +72,7 @@ module vco_sequencer_tb;
     end
 
     previous        = outputs;
-    previous_synced = dut.wake_synced;
+    previous_synced = sequencer.wake_synced;
   end
 
   // EXPECTED SEQUENCES
@@ -169,22 +111,12 @@ module vco_sequencer_tb;
 
   // STIMULUS
 
-  // Stimulus and checks act 1 ns after the falling clock edge, clear of the monitor
-  task automatic next_cycle();
-    @(negedge clk_ref);
-    #1;
-  endtask
-
-  task automatic run_cycles(input int count);
-    repeat (count) next_cycle();
-  endtask
-
   task automatic set_wake(input logic value);
     wake = value;
     next_cycle();
-    check(dut.wake_synced === ~value, "synchroniser passed wake after one edge");
+    check(sequencer.wake_synced === ~value, "synchroniser passed wake after one edge");
     next_cycle();
-    check(dut.wake_synced === value, "synchroniser did not pass wake after two edges");
+    check(sequencer.wake_synced === value, "synchroniser did not pass wake after two edges");
   endtask
 
   task automatic check_wake_up(input logic [4:0] start, input int first, input int count);
@@ -234,7 +166,7 @@ module vco_sequencer_tb;
         end
       join_none
     check_wake_up(start, high_cycles, 2);
-    check(dut.wake_synced === 1'b0, "synchronised wake still high two edges after wake fell");
+    check(sequencer.wake_synced === 1'b0, "synchronised wake still high two edges after wake fell");
 
     if (low_cycles == 0) begin
       check_power_down(outputs, 6);
@@ -243,7 +175,7 @@ module vco_sequencer_tb;
     end
 
     check_power_down(outputs, low_cycles);
-    check(dut.wake_synced === 1'b1, "synchronised wake low two edges after wake returned");
+    check(sequencer.wake_synced === 1'b1, "synchronised wake low two edges after wake returned");
     restart      = outputs;
     restart_edge = cycle + 1;
     clear_records();
@@ -270,16 +202,7 @@ module vco_sequencer_tb;
     realtime wake_time;
     int      unknown_count;
 
-    fork
-      begin
-        repeat (WATCHDOG_CYCLES) @(posedge clk_ref);
-        failures++;
-        $display("FAIL %s: watchdog expired after %0d cycles", scenario, WATCHDOG_CYCLES);
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $finish;
-      end
-    join_none
+    start_watchdog();
 
     // RESET WITHOUT CLOCK
     begin_scenario("reset_unknowns");
@@ -321,7 +244,7 @@ module vco_sequencer_tb;
     check_outputs(5'b10111, "synchroniser delay");
     run_cycles(1);
     synced = cycle;
-    check(dut.wake_synced === 1'b0, "synchronised wake still high");
+    check(sequencer.wake_synced === 1'b0, "synchronised wake still high");
     check_outputs(5'b10111, "synchroniser delay");
     check_power_down(5'b10111, 6);
     check_cycle("ready fall", fall_cycle[READY], synced + 1);
@@ -384,21 +307,13 @@ module vco_sequencer_tb;
       check_outputs(5'b00000, "reset held with wake high");
       rst_n = 1'b1;
       run_cycles(2);
-      check(dut.wake_synced === 1'b1, "synchronised wake low two edges after reset release");
+      check(sequencer.wake_synced === 1'b1, "synchronised wake low two edges after reset release");
       check_wake_up(5'b00000, 0, 20);
       settle_off();
     end
     end_scenario();
 
-    // RESULT
-    if (checks == 0) begin
-      failures++;
-      $display("FAIL no checks ran");
-    end
-    $display("%0d checks", checks);
-    $display("failures = %0d", failures);
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $finish;
+    report();
   end
 
 endmodule

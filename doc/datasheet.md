@@ -115,7 +115,7 @@ The stretch row asks for -100 dBc/Hz at 1 MHz. The estimate, from `.noise` at th
 
 The excess is the PTAT loop's noise on TAILBIAS, which the short bias filter passes and the varactor turns into frequency at the ends of the Vtune range (`doc/failure_phase_noise_tailbias.rst`).
 
-## Logic (logic)
+## Logic
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -125,7 +125,7 @@ The excess is the PTAT loop's noise on TAILBIAS, which the short bias filter pas
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 13.84 ns |
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.139 ns |
 
-The sequencer is 106 cells (18 flip-flops) in a 107 x 107 um block in the flow's run.
+In the flow's run the sequencer synthesises to 88 cells (18 flip-flops), 106 after the clock tree, in a die of 11,438 um2 (about 107 x 107 um).
 
 ## Area
 
