@@ -112,7 +112,7 @@ make model-params  # copies the model's fitted parameters of the last signoff ru
 make figures    # the datasheet's plots from the last signoff run and the drawn core
 ```
 
-`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit b423e12 with an empty HOME it passed in 26.0 minutes on this machine (8 cores), 187.2 CPU-minutes, with SIGNOFF PASS for all three configurations.
+`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit b423e12 with an empty HOME it passed in 26.0 minutes on this machine (8 cores), 187.2 CPU-minutes, with SIGNOFF PASS for all three configurations. A clean clone of commit 6062384, which changed no circuit or bench, printed the same figures and took 29.4 minutes and 213.1 CPU-minutes, so the run sits close to the 30-minute aim.
 
 ## CPU time
 
