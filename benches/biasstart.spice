@@ -14,18 +14,18 @@ Xref ibias vdd vref reference
 
 * CONTROL PINS
 * The sequencer raises en_bias and bias_fast together.
-Ven enable 0 pwl(0 0 20n 0 20.1n {vdd})
+Ven enable 0 pwl(0 0 20n 0 20.1n {vdd_logic})
 Ren1 enable en_bias 1k
 Rfast enable bias_fast 1k
 Voff disable 0 0
 Ren2 disable en_core 1k
 Ren3 disable en_buf 1k
-Vb0 code0 0 {bit0*vdd}
-Vb1 code1 0 {bit1*vdd}
-Vb2 code2 0 {bit2*vdd}
-Rb0 code0 b0 1k
-Rb1 code1 b1 1k
-Rb2 code2 b2 1k
+Vb0 drive0 0 {bit0*vdd_logic}
+Vb1 drive1 0 {bit1*vdd_logic}
+Vb2 drive2 0 {bit2*vdd_logic}
+Rb0 drive0 b0 1k
+Rb1 drive1 b1 1k
+Rb2 drive2 b2 1k
 Vtune tune 0 0.6
 Rtune tune vtune 1k
 
@@ -50,13 +50,12 @@ foreach code 0 7
   reset
   tran 20p 500n 0 20p
   let tailbias = v(xdut.tailbias)
-  let tailref = v(xdut.xbias.tailref)
   let voff = v(xdut.voff)
   let pg = v(xdut.xbias.pg)
   let en_bias = v(en_bias)
   let vdd = v(vdd)
-  linearize tailbias tailref voff pg en_bias vdd
+  linearize tailbias voff pg en_bias vdd
   set name = biasstart_c{$code}.txt
-  wrdata $name tailbias tailref voff pg en_bias vdd
+  wrdata $name tailbias voff pg en_bias vdd
 end
 .endc

@@ -23,12 +23,15 @@ XRv1 voff von 0 rppd w=1u l=40.5u
 XRv2 von 0 0 rppd w=1u l=13.5u
 
 * CONTROLS THROUGH 1 KOHM OF RPPD
+* The band pins take the bias block's code at VDD, and the enable comes
+* straight from the chip's logic supply, as in the macro.
 Vhigh high 0 {vdd}
+Vlogic logic 0 {vdd_logic}
 Vtune tune 0 1.0
 XRb0 high b0 0 rppd w=0.5u l=1.7u
 XRb1 high b1 0 rppd w=0.5u l=1.7u
 XRb2 high b2 0 rppd w=0.5u l=1.7u
-XRen high en_core 0 rppd w=0.5u l=1.7u
+XRen logic en_core 0 rppd w=0.5u l=1.7u
 XRtune tune vtune 0 rppd w=0.5u l=1.7u
 
 * DIFFERENTIAL DRIVE

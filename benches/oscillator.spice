@@ -9,6 +9,9 @@
 
 .param bit0=0 bit1=0 bit2=0 vtune_mv=200 vsup={vdd} ibias_scale=1
 .param step_ns=1e6 next0={bit0} next1={bit1} next2={bit2}
+* The logic level steps with the supply when a bench moves vsup, as the chip's
+* logic supply tracks the macro's at the corners.
+.param vlogic={vdd_logic + vsup - vdd}
 
 * SUPPLIES
 Vsupply supply 0 {vsup}
@@ -18,19 +21,19 @@ Xref ibias_out vdd vref reference iref={50u*ibias_scale}
 Vibias ibias_out ibias 0
 
 * CONTROL PINS
-Ven enable 0 {vsup}
+Ven enable 0 {vlogic}
 Ren1 enable en_bias 1k
 Ren2 enable en_core 1k
 Ren3 enable en_buf 1k
 Vfast fast 0 0
 Rfast fast bias_fast 1k
 * The code may step to next0..next2 at step_ns; by default it never does.
-Vb0 code0 0 pwl(0 {bit0*vsup} {step_ns*1n} {bit0*vsup} {step_ns*1n+100p} {next0*vsup})
-Vb1 code1 0 pwl(0 {bit1*vsup} {step_ns*1n} {bit1*vsup} {step_ns*1n+100p} {next1*vsup})
-Vb2 code2 0 pwl(0 {bit2*vsup} {step_ns*1n} {bit2*vsup} {step_ns*1n+100p} {next2*vsup})
-Rb0 code0 b0 1k
-Rb1 code1 b1 1k
-Rb2 code2 b2 1k
+Vb0 drive0 0 pwl(0 {bit0*vlogic} {step_ns*1n} {bit0*vlogic} {step_ns*1n+100p} {next0*vlogic})
+Vb1 drive1 0 pwl(0 {bit1*vlogic} {step_ns*1n} {bit1*vlogic} {step_ns*1n+100p} {next1*vlogic})
+Vb2 drive2 0 pwl(0 {bit2*vlogic} {step_ns*1n} {bit2*vlogic} {step_ns*1n+100p} {next2*vlogic})
+Rb0 drive0 b0 1k
+Rb1 drive1 b1 1k
+Rb2 drive2 b2 1k
 Vtune tune 0 {vtune_mv/1000}
 Rtune tune vtune 1k
 
@@ -59,7 +62,8 @@ Bibias ibias_pin 0 v=i(vibias)
 * DEVICE STRESS
 * vco_core is simulated as extracted, whose inner nets are flat (xvar_ga for
 * xvar.ga), so the probes use those names. The probed band units carry their
-* names as labels in the layout.
+* names as labels in the layout. The switch gates are the bias block's
+* VDD-level copies of the code (CODE0 to CODE2), not the logic pins.
 Bst_pair_gd st_pair_gd 0 v=v(xdut.ta)-v(xdut.tb)
 Bst_pair_a st_pair_a 0 v=v(xdut.ta)-v(xdut.xcore.tail)
 Bst_pair_b st_pair_b 0 v=v(xdut.tb)-v(xdut.xcore.tail)
@@ -67,14 +71,14 @@ Bst_tail_ds st_tail_ds 0 v=v(xdut.xcore.tail)-v(xdut.xcore.tsrc)
 Bst_tail_gd st_tail_gd 0 v=v(xdut.xcore.tail)-v(xdut.tailbias)
 Bst_var_a st_var_a 0 v=v(xdut.xcore.xvar_ga)-v(vtune)
 Bst_var_b st_var_b 0 v=v(xdut.xcore.xvar_gb)-v(vtune)
-Bst_sw0_ga st_sw0_ga 0 v=v(xdut.xcore.xbank_xu0_a)-v(b0)
-Bst_sw0_gb st_sw0_gb 0 v=v(xdut.xcore.xbank_xu0_b)-v(b0)
+Bst_sw0_ga st_sw0_ga 0 v=v(xdut.xcore.xbank_xu0_a)-v(xdut.code0)
+Bst_sw0_gb st_sw0_gb 0 v=v(xdut.xcore.xbank_xu0_b)-v(xdut.code0)
 Bst_sw0_ds st_sw0_ds 0 v=v(xdut.xcore.xbank_xu0_a)-v(xdut.xcore.xbank_xu0_b)
-Bst_sw1_ga st_sw1_ga 0 v=v(xdut.xcore.xbank_xu1a_a)-v(b1)
-Bst_sw1_gb st_sw1_gb 0 v=v(xdut.xcore.xbank_xu1a_b)-v(b1)
+Bst_sw1_ga st_sw1_ga 0 v=v(xdut.xcore.xbank_xu1a_a)-v(xdut.code1)
+Bst_sw1_gb st_sw1_gb 0 v=v(xdut.xcore.xbank_xu1a_b)-v(xdut.code1)
 Bst_sw1_ds st_sw1_ds 0 v=v(xdut.xcore.xbank_xu1a_a)-v(xdut.xcore.xbank_xu1a_b)
-Bst_sw2_ga st_sw2_ga 0 v=v(xdut.xcore.xbank_xu2a_a)-v(b2)
-Bst_sw2_gb st_sw2_gb 0 v=v(xdut.xcore.xbank_xu2a_b)-v(b2)
+Bst_sw2_ga st_sw2_ga 0 v=v(xdut.xcore.xbank_xu2a_a)-v(xdut.code2)
+Bst_sw2_gb st_sw2_gb 0 v=v(xdut.xcore.xbank_xu2a_b)-v(xdut.code2)
 Bst_sw2_ds st_sw2_ds 0 v=v(xdut.xcore.xbank_xu2a_a)-v(xdut.xcore.xbank_xu2a_b)
 Bst_buf_gs_p st_buf_gs_p 0 v=v(xdut.ta)-v(outp)
 Bst_buf_gs_n st_buf_gs_n 0 v=v(xdut.tb)-v(outn)

@@ -18,12 +18,12 @@ Ren1 disable en_bias 1k
 Ren2 disable en_core 1k
 Ren3 disable en_buf 1k
 Rfast disable bias_fast 1k
-Vb0 code0 0 {bit0*vdd}
-Vb1 code1 0 {bit1*vdd}
-Vb2 code2 0 {bit2*vdd}
-Rb0 code0 b0 1k
-Rb1 code1 b1 1k
-Rb2 code2 b2 1k
+Vb0 drive0 0 {bit0*vdd_logic}
+Vb1 drive1 0 {bit1*vdd_logic}
+Vb2 drive2 0 {bit2*vdd_logic}
+Rb0 drive0 b0 1k
+Rb1 drive1 b1 1k
+Rb2 drive2 b2 1k
 Vtune tune 0 1.0
 Rtune tune vtune 1k
 

@@ -6,7 +6,7 @@ supply pushing at codes 0, 4 and 7 and three Vtune points
 * TAIL STEP
 * For the split only: 2 uA more into the tail reference, about 4 % of its
 * current, moves the amplitude at a fixed supply and gives the conversion gain.
-Itail 0 xdut.xbias.tailref {tail_ua*1u}
+Itail 0 xdut.xbias.ref {tail_ua*1u}
 
 .control
 set wr_singlescale

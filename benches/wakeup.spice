@@ -4,7 +4,7 @@ wake-up from power-down with the sequencer in the loop, at mid and low Vtune
 .include reference.spice
 .include supply_feed.spice
 
-.param vdd_logic=1.2 period=25n kick_charge=16f
+.param vdd_logic=1.2 period=25n kick_charge=16f vtune_ohm=1k
 
 * SUPPLIES
 Vsupply supply 0 {vdd}
@@ -19,7 +19,7 @@ Vlogic vdd_logic 0 {vdd_logic}
 * enable is low.
 Vclock clk_ref 0 pulse(0 {vdd_logic} 0 100p 100p {period/2-100p} {period})
 Vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd_logic})
-Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic} 540n {vdd_logic} 540.1n 0 675n 0 675.1n {vdd_logic})
+Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic} 540n {vdd_logic} 540.1n 0 665n 0 665.1n {vdd_logic})
 
 * SEQUENCER
 * The bridges and d_cosim default to 1 ns delays and edges, so they are
@@ -43,14 +43,18 @@ XPready ready 0 cparasitic c=20f
 * at the bottom has the least start-up margin. The pins step while the core is
 * off, halfway between clock edges. A 2 ps run of this bench whose pins stepped
 * on en_core's falling edge (650.6 ns) stopped there with a time step too small.
-Vb0 code0 0 pwl(0 0 662n 0 663n {vdd})
-Vb1 code1 0 pwl(0 0 662n 0 663n {vdd})
-Vb2 code2 0 pwl(0 0 662n 0 663n {vdd})
-Rb0 code0 b0 1k
-Rb1 code1 b1 1k
-Rb2 code2 b2 1k
+Vb0 drive0 0 pwl(0 0 662n 0 663n {vdd_logic})
+Vb1 drive1 0 pwl(0 0 662n 0 663n {vdd_logic})
+Vb2 drive2 0 pwl(0 0 662n 0 663n {vdd_logic})
+Rb0 drive0 b0 1k
+Rb1 drive1 b1 1k
+Rb2 drive2 b2 1k
 Vtune tune 0 pwl(0 0.6 662n 0.6 663n 1.0)
-Rtune tune vtune 1k
+* The varactors' mean charge moves as the tank rings up and pulls VTUNE
+* through its source. In single wake-ups without the sequencer at slow_cold,
+* code 0 at 0.6 V settled 21 ns later behind 5 kOhm than behind 1 kOhm, and
+* 56 ns later behind 10 kOhm.
+Rtune tune vtune {vtune_ohm}
 
 * MACRO AND LOAD
 Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
@@ -72,7 +76,7 @@ save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf)
 * A 4 ps step reads every frequency about 10 MHz low (four times the 2.6 MHz
 * of a 2 ps step), alike at the end and during settling, so the offset cancels
 * in the settling figures. A 2 ps run takes over the 25-minute time-out.
-tran 2p 1140n 0 4p
+tran 2p 1165n 0 4p
 let outd = v(outp) - v(outn)
 let tankd = v(xdut.ta) - v(xdut.tb)
 let tailbias = v(xdut.tailbias)

@@ -37,6 +37,16 @@ KICK_V = 1e-3  # the specification's largest imbalance at en_core
 SETTLE_S = 2.8e-9
 WINDOW_S = 4.2e-9
 RUN_S = 7.1e-9
+STEP_PS = 2
+
+# The conversions of the phase-noise estimate keep growing for about 50 ns
+# after start-up, while the varactor gates settle to the swing (three of their
+# 15 ns time constants), so their runs are read after 40 ns. They are
+# differences between runs at nearly one frequency, so a 4 ps step, whose
+# frequency error is common to both, serves.
+NOISE_SETTLE_S = 40e-9
+NOISE_RUN_S = 44.3e-9
+NOISE_STEP_PS = 4
 
 
 class BenchError(Exception):
@@ -50,7 +60,7 @@ def point_name(code, tune, supply, tail=0.0, string=0.0):
     return name + (f"_t{round(tail)}" if tail else "") + (f"_o{round(string)}" if string else "")
 
 
-def transient_control(points):
+def transient_control(points, run_s, settle_s, step_ps):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code, tune, supply, tail, string in points:
         lines += [
@@ -62,19 +72,21 @@ def transient_control(points):
             f"alterparam tail_ua = {tail}",
             f"alterparam voff_ua = {string}",
             "reset",
-            f"tran 2p {RUN_S * 1e9:.2f}n {SETTLE_S * 1e9:.2f}n 2p",
+            f"tran {step_ps}p {run_s * 1e9:.2f}n {settle_s * 1e9:.2f}n {step_ps}p",
             f"wrdata {point_name(code, tune, supply, tail, string)}.txt outd tankd idd voff_pin",
         ]
     return "\n".join(lines + [".endc"])
 
 
-def run_points(folder, env, name, points):
-    # The tail step goes into the bias's reference node, as in the pushing bench.
+def run_points(folder, env, name, points, run_s=RUN_S, settle_s=SETTLE_S, step_ps=STEP_PS):
+    # The tail step goes into the drain of the bias's reference unit, as in the
+    # pushing bench; the operating point carries it through the filter.
     circuit = "\n".join((deck.circuit("benches/oscillator.spice", env), ".param tail_ua=0 voff_ua=0",
-                         "Itail 0 xdut.xbias.tailref {tail_ua*1u}", "Ivoff 0 xdut.voff {voff_ua*1u}",
+                         "Itail 0 xdut.xbias.ref {tail_ua*1u}", "Ivoff 0 xdut.voff {voff_ua*1u}",
                          "Bvoff voff_pin 0 v=v(xdut.voff)", ".save voff_pin"))
     parts = deck.jobs()
-    decks = [(f"{name}{part}", circuit + "\n" + transient_control(points[part::parts]))
+    decks = [(f"{name}{part}", circuit + "\n" + transient_control(points[part::parts], run_s, settle_s,
+                                                                      step_ps))
              for part in range(parts) if points[part::parts]]
     deck.run_many(folder, decks, parts)
     measured = []
@@ -149,9 +161,39 @@ def run_states(folder, env):
         "idd_bias": mean(450, 500),
         "idd_buffer": mean(600, 650) - mean(450, 500),
         "tau_bias_ns": settling_time(t, table["tailbias"], 150e-9, 350e-9) * 1e9,
-        "tau_filter_ns": settling_time(t, table["tailbias"], 350e-9, 500e-9) * 1e9,
         "tau_gate_ns": decay_time(t, table["gate"], 650e-9, 800e-9) * 1e9,
     }
+
+
+def run_filter_ac(folder, env):
+    """Time constant of the tail filter, from its AC transfer from the reference to TAILBIAS."""
+    circuit = phase_noise.SAVE.sub("", deck.strip_control(deck.circuit("benches/oscillator.spice", env)))
+    control = "\n".join((
+        ".save v(xdut.tailbias) v(xdut.xbias.ref)",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "ac dec 40 100 100meg",
+        "let transfer = mag(v(xdut.tailbias) / v(xdut.xbias.ref))",
+        "wrdata filter_ac.txt transfer", ".endc"))
+    deck.run(folder, "filter_ac", "\n".join((circuit, "Iac 0 xdut.xbias.ref dc 0 ac 1u", control)))
+    table = vcomeas.read_table(folder / "filter_ac.txt", ("transfer",), scale="frequency")
+    return filter_time_constant(table["frequency"], table["transfer"], table.path)
+
+
+def filter_time_constant(freq, transfer, source="the filter's AC run"):
+    """1 / (2 pi f) at the frequency where the transfer has fallen 3 dB from its low-frequency value."""
+    freq, transfer = np.asarray(freq, float), np.asarray(transfer, float)
+    if len(freq) < 3 or not np.all(np.isfinite(transfer)) or np.any(np.diff(freq) <= 0):
+        raise BenchError(f"{source}: no usable transfer")
+    level = transfer[0]
+    if not 0.5 < level < 2.0:
+        raise BenchError(f"{source}: low-frequency transfer {level:.3f}, not near 1")
+    below = np.flatnonzero(transfer < level / np.sqrt(2.0))
+    if not len(below) or below[0] == 0:
+        raise BenchError(f"{source}: the transfer never falls 3 dB")
+    k = below[0]
+    corner = np.exp(np.interp(np.log(level / np.sqrt(2.0)), np.log(transfer[[k, k - 1]]),
+                              np.log(freq[[k, k - 1]])))
+    return 1e9 / (2.0 * np.pi * corner)
 
 
 def run_tank_ac(folder, env):
@@ -292,10 +334,11 @@ def measure(folder):
     fit_points += [(STEP_CODE, tune, vdd, 0, 0) for vdd in STEP_SUPPLIES for tune in FIT_STEP_TUNES]
     check_points = [(code, tune, supply, 0, 0) for code in CHECK_CODES for tune in CHECK_TUNES]
     check_points += [(STEP_CODE, tune, vdd, 0, 0) for vdd in STEP_SUPPLIES for tune in CHECK_STEP_TUNES]
-    step_points = [(STEP_CODE, tune, supply, TAIL_STEP_UA, 0) for tune in NOISE_TUNES]
-    step_points += [(STEP_CODE, tune, supply, 0, STRING_STEP_UA) for tune in NOISE_TUNES]
+    noise_points = [(STEP_CODE, tune, supply, tail, string) for tune in NOISE_TUNES
+                    for tail, string in ((0, 0), (TAIL_STEP_UA, 0), (0, STRING_STEP_UA))]
 
     states = run_states(folder, env)
+    states["tau_filter_ns"] = run_filter_ac(folder, env)
     ac = run_tank_ac(folder, env)
     calibration = run_points(folder, env, "calibration", fit_points)
     params, fit_error = fit(calibration, states, ac, supply)
@@ -314,25 +357,37 @@ def measure(folder):
 
     # Phase noise at the step code, worst of three Vtune. The tail current's
     # change is read from the supply current, as the step's own current does
-    # not pass through VDD.
-    centre = {p["tune"]: p for p in calibration if p["code"] == STEP_CODE and p["supply"] == supply}
-    stepped = run_points(folder, env, "steps", step_points)
-    tail_stepped = {p["tune"]: p for p in stepped if p["tail"]}
-    string_stepped = {p["tune"]: p for p in stepped if p["string"]}
+    # not pass through VDD. The settled runs go to a folder of their own, since
+    # their names are those of the calibration points.
+    calibrated = {p["tune"]: p for p in calibration if p["code"] == STEP_CODE and p["supply"] == supply}
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(exist_ok=True)
+    settled = run_points(noise_folder, env, "settled", noise_points, NOISE_RUN_S, NOISE_SETTLE_S,
+                         NOISE_STEP_PS)
+    centre = {p["tune"]: p for p in settled if not p["tail"] and not p["string"]}
+    tail_stepped = {p["tune"]: p for p in settled if p["tail"]}
+    string_stepped = {p["tune"]: p for p in settled if p["string"]}
     circuit = deck.strip_control(deck.circuit("benches/oscillator.spice", env))
     worst = None
     for tune in NOISE_TUNES:
         base, point, string = centre[tune], tail_stepped[tune], string_stepped[tune]
-        slope = varactor_gain(centre, tune)
+        slope = varactor_gain(calibrated, tune)
         tail = base["idd"] - states["idd_bias"] - states["idd_buffer"]
         change = (point["idd"] - base["idd"]) / tail
         if not change > 1e-3:
             raise BenchError(f"the tail step moved the tail current by {change * 100:.3f} % only")
+        kt_hz = (point["freq"] - base["freq"]) / change
         noise = phase_noise.estimate(folder, circuit, float(env["SIGNOFF_TEMP"]), {
             "code": STEP_CODE, "vtune": tune, "vdd": supply, "f0_hz": base["freq"],
             "tank_peak_v": base["tank_peak"], "tank_q": ac["tank_q"], "loss_s": ac["loss_s"],
-            "kv_hz_per_v": float(slope), "kt_hz": (point["freq"] - base["freq"]) / change,
+            "kv_hz_per_v": float(slope), "kt_hz": kt_hz,
             "ks_hz_per_v": (string["freq"] - base["freq"]) / (string["voff"] - base["voff"])})
+        label = f"v{round(tune * 1000)}"
+        figures.add(f"phase_noise_{label}_dbc_hz", noise["phase_noise_dbc_hz"], ".2f")
+        figures.add(f"tailbias_fm_{label}_dbc_hz", noise["tailbias_fm_dbc_hz"], ".2f")
+        figures.add(f"gate_return_fm_{label}_dbc_hz", noise["gate_return_fm_dbc_hz"], ".2f")
+        figures.add(f"tail_conversion_{label}_mhz_per_mv",
+                    noise["tail_gm_s"] / noise["tail_current_a"] * kt_hz / 1e9, ".4f")
         if worst is None or noise["phase_noise_dbc_hz"] > worst[1]["phase_noise_dbc_hz"]:
             worst = (tune, noise)
     tune, noise = worst

@@ -6,9 +6,9 @@ module points_tb;
 
   localparam int  PERIODS   = 400;    // output periods counted at each point
   localparam real HOLD_NS   = 400.0;  // settling at each point, about 30 gate time constants
-  localparam real CORE_NS   = 125.0;  // en_bias to en_core, as the sequencer's defaults
+  localparam real CORE_NS   = 150.0;  // en_bias to en_core, as the sequencer's defaults
   localparam real BUFFER_NS = 50.0;   // en_core to en_buf
-  localparam real FAST_NS   = 50.0;   // en_buf to bias_fast low
+  localparam real FAST_NS   = 150.0;  // en_buf to bias_fast low
   localparam real WAKE_NS   = 600.0;  // en_core to the end of the wake-up run
 
   string points_file;
@@ -98,9 +98,12 @@ module points_tb;
 
     wake(4, 0.6, corner_vdd);
 
-    en_bias = 1'b1;
-    en_core = 1'b1;
-    en_buf  = 1'b1;
+    // The points run with the bias filtered, as the macro does after a wake-up.
+    en_bias   = 1'b1;
+    bias_fast = 1'b1;
+    #(CORE_NS) en_core = 1'b1;
+    #(BUFFER_NS) en_buf = 1'b1;
+    #(FAST_NS) bias_fast = 1'b0;
     while ($fscanf(file, "%d %f %f", code, tune, supply) == 3) begin
       {b2, b1, b0} = code[2:0];
       vtune = tune;

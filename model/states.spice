@@ -1,5 +1,5 @@
 * The macro stepped through its quiet states for the model's currents and
-* bias time constants: powered down, bias with its bypass, bias filtered, and
+* bias time constant: powered down, bias with bias_fast, bias released, and
 * buffer on. The core stays off, so the tank is still and the step is long.
 * A last 10 mV step of Vtune kicks the varactor gates, whose recovery gives
 * the gate return's time constant.
@@ -17,11 +17,11 @@ Vref vref 0 {vdd}
 Xref ibias vdd vref reference
 
 * ENABLES
-Vbias bias_pin 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd})
+Vbias bias_pin 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd_logic})
 Rbias bias_pin en_bias 1k
-Vfast fast_pin 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd} {t_filter} {vdd} {t_filter+100p} 0)
+Vfast fast_pin 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd_logic} {t_filter} {vdd_logic} {t_filter+100p} 0)
 Rfast fast_pin bias_fast 1k
-Vbuf buf_pin 0 pwl(0 0 {t_buffer} 0 {t_buffer+100p} {vdd})
+Vbuf buf_pin 0 pwl(0 0 {t_buffer} 0 {t_buffer+100p} {vdd_logic})
 Rbuf buf_pin en_buf 1k
 Rcore 0 en_core 1k
 Rb0 0 b0 1k

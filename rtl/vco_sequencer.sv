@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module vco_sequencer #(
-  parameter int CORE_CYCLES      = 5,  // en_bias to en_core, so the PTAT bias has settled
+  parameter int CORE_CYCLES      = 6,  // en_bias to en_core, so the bias has settled with a cycle to spare
   parameter int BUFFER_CYCLES    = 2,  // en_core to en_buf
-  parameter int FAST_HOLD_CYCLES = 2,  // en_buf to bias_fast low
+  parameter int FAST_HOLD_CYCLES = 6,  // en_buf to bias_fast low, once the filter has its fine precharge
   parameter int READY_CYCLES     = 8   // en_buf to ready
 ) (
   input  logic clk_ref,

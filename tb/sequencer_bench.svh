@@ -1,9 +1,9 @@
 // Parts shared by the sequencer's testbenches, included inside each module.
 
   localparam real PERIOD           = 25.0;  // 40 MHz
-  localparam int  CORE_CYCLES      = 5;
+  localparam int  CORE_CYCLES      = 6;
   localparam int  BUFFER_CYCLES    = 2;
-  localparam int  FAST_HOLD_CYCLES = 2;
+  localparam int  FAST_HOLD_CYCLES = 6;
   localparam int  READY_CYCLES     = 8;
   localparam int  WATCHDOG_CYCLES  = 20000;
 

@@ -25,7 +25,6 @@ def write_point(path, tau_tail, tau_voff, overshoot, stop=500e-9):
     pg = 0.7 + 8e-3 * np.where(TIME > 300e-9, step, 0.0)
     en = np.where(TIME > START, 1.2, 0.0)
     write_table(path, {"time": time, "tailbias": settling(0.70, tau_tail)[keep],
-                       "tailref": settling(0.70, tau_tail / 2)[keep],
                        "voff": settling(0.56, tau_voff)[keep], "pg": pg[keep],
                        "en_bias": en[keep], "vdd": np.full_like(time, 1.2)})
 

@@ -5,14 +5,15 @@ from conftest import (assert_fails, copy_run, cut_row, drop_column,
                       figures, replace_field, run_script, write_table)
 
 CODES = range(8)
-VTUNE_MV = (200, 1000)
-FREQ = np.linspace(4e9, 8e9, 401)
+VTUNE_MV = (200, 400, 600, 1000)
+FREQ = np.linspace(4e9, 8e9, 101)
 INDUCTANCE = 0.4e-9
-WORST = {"first": (0, 200), "last": (7, 1000)}
+WORST = {"first": (0, 200), "last": (7, 1000), "mid_low": (3, 400), "mid_high": (5, 600)}
+TUNING_MHZ = {200: 0, 400: 70, 600: 115, 1000: 150}
 
 
 def resonance_mhz(code, vtune):
-    return 6300 - 70 * code - (150 if vtune == 1000 else 0)
+    return 6300 - 70 * code - TUNING_MHZ[vtune]
 
 
 def write_point(path, f_res_mhz, gm=3.5e-3, g_line=0.8e-3, g_buf=0.3e-3, g_off=0.1e-3,
@@ -47,7 +48,7 @@ def plain(tmp_path_factory):
     return write_run(tmp_path_factory.mktemp("startup"))
 
 
-@pytest.mark.parametrize("order", ["first", "last"])
+@pytest.mark.parametrize("order", ["first", "last", "mid_low", "mid_high"])
 def test_margin(tmp_path, order):
     result = figures(run_script("startup.py", write_run(tmp_path, WORST[order])))
     for code in CODES:
@@ -77,7 +78,7 @@ def test_two_resonances(tmp_path):
     lines = path.read_text().splitlines()
     header = lines[0].split()
     index = header.index("yline_im")
-    for number in range(1, 60):
+    for number in range(1, 15):
         fields = lines[number].split()
         fields[index] = "1.0e+00"
         lines[number] = "  ".join(fields)
@@ -98,6 +99,12 @@ def test_missing_file(plain, tmp_path):
     assert_fails(run_script("startup.py", run), "startup_c3_v200.txt: cannot read")
 
 
+def test_missing_middle_point(plain, tmp_path):
+    run = copy_run(plain, tmp_path)
+    (run / "startup_c7_v600.txt").unlink()
+    assert_fails(run_script("startup.py", run), "startup_c7_v600.txt: cannot read")
+
+
 def test_missing_column(plain, tmp_path):
     run = copy_run(plain, tmp_path)
     drop_column(run / "startup_c6_v1000.txt", "yoff_re")
@@ -106,13 +113,13 @@ def test_missing_column(plain, tmp_path):
 
 def test_text_in_field(plain, tmp_path):
     run = copy_run(plain, tmp_path)
-    replace_field(run / "startup_c0_v200.txt", "ybuf_im", "NA", line=200)
+    replace_field(run / "startup_c0_v200.txt", "ybuf_im", "NA", line=50)
     assert_fails(run_script("startup.py", run), "'NA' is not a number")
 
 
 def test_short_row(plain, tmp_path):
     run = copy_run(plain, tmp_path)
-    cut_row(run / "startup_c1_v200.txt", line=200)
+    cut_row(run / "startup_c1_v200.txt", line=50)
     assert_fails(run_script("startup.py", run), "8 fields where the header has 9")
 
 

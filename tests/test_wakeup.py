@@ -38,6 +38,11 @@ def triangle(time, start):
     return np.clip(1 - abs(time - start - 25e-12) / 30e-12, 0, 0.85) / 0.85
 
 
+def edge_dip(time, edge):
+    # follows en_core's 2 ns ramp down, holds 2 ns and recovers with 15 ns
+    return logic(time, edge) / VDD * np.exp(-np.maximum(time - edge - 3e-9, 0) / 15e-9)
+
+
 def chirp_cycles(start, stop, step, tau):
     return step * tau * (np.exp(-start / tau) - np.exp(-stop / tau))
 
@@ -56,7 +61,8 @@ def time_grid(stop, busy):
 
 
 def add_wakeup(columns, time, run, off, final_mhz, amp_tau, step_hz=0.0, freq_tau=20e-9,
-               dead=False, kick_a=2e-3, kick_tank=0.8e-3, dip=0.035, enable=0.0):
+               dead=False, kick_a=2e-3, kick_tank=0.8e-3, dip=0.035, ripple=0.0, edge_step=0.0,
+               enable=0.0):
     t_core = CORE[run]
     since = np.maximum(time - t_core, 0)
     phase = 2 * np.pi * (final_mhz * 1e6 * since + chirp_cycles(0, since, step_hz, freq_tau))
@@ -78,7 +84,9 @@ def add_wakeup(columns, time, run, off, final_mhz, amp_tau, step_hz=0.0, freq_ta
 
     columns["tailbias"] += (0.25 * gauss(time, t_core - 10e-9, 1e-9)
                             - dip * gauss(time, t_core + 40e-9, 5e-9)
-                            - 0.1 * gauss(time, t_core + 130e-9, 5e-9))
+                            - 0.1 * gauss(time, t_core + 130e-9, 5e-9)
+                            + ripple * envelope / FINAL_AMP * np.sin(2 * phase + 0.7)
+                            - edge_step * edge_dip(time, t_core + enable))
     columns["en_core"] += logic(time, t_core + enable) - logic(time, off[1])
     columns["en_buf"] += logic(time, t_core + 5e-9) - logic(time, off[0])
 
@@ -189,6 +197,46 @@ def test_tailbias_dip(amplitude_result):
     assert amplitude_result["tailbias_dip_mv_c0_v600"] == pytest.approx(35, abs=0.01)
     assert amplitude_result["tailbias_dip_mv_c7_v1000"] == pytest.approx(28, abs=0.01)
     assert amplitude_result["tailbias_dip_mv"] == pytest.approx(35, abs=0.01)
+    assert amplitude_result["tailbias_ripple_mvpp"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_tailbias_ripple_apart_from_dip(tmp_path, order):
+    # A 2f ripple that grows with the tank rides on the dips, 40 and 30 mV peak.
+    large, small = {"ripple": 0.04}, {"ripple": 0.03}
+    first, second = (large, small) if order == "first" else (small, large)
+    result = figures(run_script("wakeup.py", write_run(tmp_path, first, second)))
+    for run, own in zip(RUNS, (first, second)):
+        assert result[f"tailbias_dip_mv_{run}"] == pytest.approx(DIP[run] * 1e3, abs=0.1)
+        assert result[f"tailbias_ripple_mvpp_{run}"] == pytest.approx(2e3 * own["ripple"], abs=1)
+    assert result["tailbias_dip_mv"] == pytest.approx(35, abs=0.1)
+    assert result["tailbias_ripple_mvpp"] == pytest.approx(80, abs=1)
+
+
+def test_tailbias_step_at_edge(tmp_path):
+    # A step of 150 mV that starts with en_core's ramp, half of it before the mid-level crossing,
+    # under a 2f ripple of 5 mV peak
+    options = {"dip": 0.0, "edge_step": 0.15, "ripple": 0.005}
+    result = figures(run_script("wakeup.py", write_run(tmp_path, **options)))
+    for run in RUNS:
+        assert result[f"tailbias_dip_mv_{run}"] == pytest.approx(150, abs=0.1)
+        assert result[f"tailbias_ripple_mvpp_{run}"] == pytest.approx(10, abs=0.2)
+
+
+def test_period_means():
+    # 2 V with a 2f ripple of 0.5 V and a step of 1 V in the fourth period
+    freq = 5e9
+    time = np.arange(0, 2e-9, 1e-12)
+    values = 2 + 0.5 * np.sin(4 * np.pi * freq * time + 0.3) + (time >= 0.65e-9)
+    rises = np.arange(10) / freq
+    centres, means = wakeup.period_means(time, values, rises)
+    assert centres == pytest.approx((np.arange(9) + 0.5) / freq, abs=1e-15)
+    step = np.array([2, 2, 2, 2.75, 3, 3, 3, 3, 3])
+    # The trapezoid puts half a sample of the step in the period before the edge.
+    assert means == pytest.approx(step, abs=5e-3)
+    swings = wakeup.period_swings(time, values, rises)
+    assert np.delete(swings, 3) == pytest.approx(np.ones(8), abs=2e-3)
+    assert swings[3] > 1.5
 
 
 def test_frequency_settling(tmp_path):
@@ -394,7 +442,7 @@ def test_missing_file(tmp_path):
     assert_fails(run_script("wakeup.py", tmp_path), "wakeup.txt: cannot read")
 
 
-@pytest.mark.parametrize("column", ["tailbias", "ikick", "en_core", "vdd"])
+@pytest.mark.parametrize("column", ["tailbias", "tankd", "ikick", "en_core", "vdd"])
 def test_missing_column(amplitude_run, tmp_path, column):
     run = copy_run(amplitude_run, tmp_path)
     drop_column(run / "wakeup.txt", column)

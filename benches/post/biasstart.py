@@ -7,7 +7,7 @@ import vcomeas
 from vcomeas import MeasurementError
 
 CODES = (0, 7)
-COLUMNS = ("tailbias", "tailref", "voff", "pg", "en_bias", "vdd")
+COLUMNS = ("tailbias", "voff", "pg", "en_bias", "vdd")
 STEP_S = 300e-9  # loop step into N2
 FINAL_SPAN_S = 10e-9  # the settled value is the mean over this span before the step
 SETTLE_FRACTION = 0.005

@@ -7,7 +7,7 @@ import vcomeas
 from vcomeas import MeasurementError
 
 CODES = range(8)
-VTUNE_MV = (200, 1000)
+VTUNE_MV = (200, 400, 600, 1000)
 COLUMNS = ("yline_re", "yline_im", "ybuf_re", "ybuf_im",
            "yon_re", "yon_im", "yoff_re", "yoff_im")
 

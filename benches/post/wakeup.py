@@ -19,11 +19,12 @@ KICK_TAIL_S = 30e-12
 KICK_FLOOR_A = 1e-9  # below this ikick is leakage, not a kick
 KICK_LIMIT_V = 1e-3  # the wake-up row starts from at most 1 mV
 DIP_SPAN_S = 100e-9
+EDGE_LEAD_S = 1e-9  # TAILBIAS before en_core is read this far ahead of its mid-level crossing
 NEVER_NS = 1e6
 FAILED_MHZ = 1e6
 FORMS = {"t_core_ns": ".3f", "t_ready_ns": ".3f", "final_freq_mhz": ".4f", "final_amp_mv": ".2f",
          "settle_ns": ".3f", "ready_margin_ns": ".3f", "kick_mv": ".4f", "tailbias_dip_mv": ".3f",
-         "freq_error_200ns_mhz": ".4f"}
+         "tailbias_ripple_mvpp": ".3f", "freq_error_200ns_mhz": ".4f"}
 
 
 def logic_edges(table, name, rising=True):
@@ -114,6 +115,42 @@ def settle_time(time, outd, rises, final_freq, final_amp):
     return float(settle)
 
 
+def period_means(time, values, rises):
+    """Centres of the periods between consecutive rises and the mean of values over each."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at_rises = np.interp(rises, time, area)
+    return (rises[1:] + rises[:-1]) / 2, np.diff(at_rises) / np.diff(rises)
+
+
+def period_swings(time, values, rises):
+    """Peak-to-peak of values within each period between consecutive rises."""
+    edges = np.searchsorted(time, rises)
+    return np.array([np.ptp(values[start:stop + 1]) for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def tailbias_dip(table, t_core, live):
+    # The running tank puts a 2f ripple on TAILBIAS through the tail's
+    # gate-drain capacitance, so the dip is that of TAILBIAS averaged over whole
+    # periods of the tank, and the ripple is read apart once the tank has settled.
+    # en_core's edge starts to pull TAILBIAS down before it crosses mid-level, so
+    # the level before it is read ahead of the crossing.
+    time, tailbias = table["time"], table["tailbias"]
+    before = np.interp(t_core - EDGE_LEAD_S, time, tailbias)
+    if not live:
+        window = (time >= t_core) & (time <= t_core + DIP_SPAN_S)
+        return before - tailbias[window].min(), np.ptp(tailbias[time >= time[-1] - vcomeas.WINDOW_S])
+
+    rises = vcomeas.crossings(time, table["tankd"])
+    rises = rises[rises >= t_core]
+    span = rises[rises <= t_core + DIP_SPAN_S]
+    if len(span) < 2 or len(rises) <= FINAL_PERIODS:
+        raise MeasurementError(f"tankd has {len(rises)} rises after en_core, "
+                               "too few to average TAILBIAS over its periods")
+    _, means = period_means(time, tailbias, span)
+    ripple = period_swings(time, tailbias, rises[-FINAL_PERIODS - 1:]).max()
+    return before - means.min(), ripple
+
+
 def freq_error(rises, t_core, final_freq):
     # A dead run, or one without 20 periods by then, gets an error that no limit passes.
     before = np.flatnonzero(rises <= t_core + ERROR_AT_S)
@@ -126,7 +163,7 @@ def freq_error(rises, t_core, final_freq):
 
 def measure_run(table):
     label = table.path
-    time, outd, tailbias = table["time"], table["outd"], table["tailbias"]
+    time, outd = table["time"], table["outd"]
 
     # ENABLE AND READY
     t_core = logic_rise(table, "en_core")
@@ -165,9 +202,10 @@ def measure_run(table):
     kick_v = abs(table["tankd"][during]).max()
 
     # TAIL BIAS DIP
-    before = tailbias[np.searchsorted(time, t_core, side="right") - 1]
-    after = tailbias[(time >= t_core) & (time <= t_core + DIP_SPAN_S)]
-    dip_v = before - after.min()
+    try:
+        dip_v, ripple_v = tailbias_dip(table, t_core, final_freq is not None)
+    except MeasurementError as error:
+        raise MeasurementError(f"{label}: {error}") from None
 
     if kick_v > KICK_LIMIT_V:
         print(f"{label}: kick of {kick_v * 1e3:.3f} mV is over {KICK_LIMIT_V * 1e3:g} mV, so the "
@@ -184,6 +222,7 @@ def measure_run(table):
             "ready_margin_ns": margin_ns,
             "kick_mv": kick_v * 1e3,
             "tailbias_dip_mv": dip_v * 1e3,
+            "tailbias_ripple_mvpp": ripple_v * 1e3,
             "freq_error_200ns_mhz": freq_error(rises, t_core, final_freq)}
 
 
@@ -204,6 +243,7 @@ def measure(folder):
     worst("ready_margin_ns", min)
     worst("kick_mv", max)
     worst("tailbias_dip_mv", max)
+    worst("tailbias_ripple_mvpp", max)
     worst("freq_error_200ns_mhz", max, key=abs)
     return figures
 
