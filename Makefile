@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tuning line layout extracted rules check test signoff pending crossings model-params figures clean
+.PHONY: all tuning line layout extracted rules check test signoff pending crossings tone tuning-long wakeup-sweep model-params figures clean
 
 all: tuning
 
@@ -11,7 +11,7 @@ include rtl.mk
 include flow/flow.mk
 
 # TUNING SWEEP AT TT
-tuning: rtl extracted
+tuning: extracted
 	$(SIGNOFF) sim signoff/vco.toml tuning --corner tt
 	@cat build/signoff/vco.sim.tuning/spec/table.md
 
@@ -64,15 +64,32 @@ pending:
 
 # CROSSINGS, OUTSIDE CI
 # A bench that fails at a crossing must still be recorded, so the runs may fail.
-CROSSING_CORNERS := fast_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSING_CORNERS := fast_cold,fast_hot_low,slow_bcs,fast_wcs,fast_hot_logic_low
 LOGIC_CORNERS    := logic_low,logic_high
 
-crossings: rtl extracted
+crossings: extracted
 	-$(SIGNOFF) sim -j 8 --samples 0 --out build/crossings/corners --corner $(CROSSING_CORNERS) \
 	  signoff/vco_crossings.toml stress tuning startup powerdown
 	-$(SIGNOFF) sim -j 2 --samples 0 --out build/crossings/logic --corner $(LOGIC_CORNERS) \
 	  signoff/vco_crossings.toml wakeup
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst
+
+# TONE CHECK, OUTSIDE CI
+# A 1 mV tone at 10 MHz in series with TAILBIAS at tt, code 4: the dynamic conversion
+# that the phase-noise estimate's static one must match within 3 dB.
+tone: extracted
+	$(SIGNOFF) sim --samples 0 --out build/tone --corner tt signoff/vco.toml tone
+
+# LONG TUNING RUN AND WAKE-UP SWEEP, OUTSIDE CI
+# The tuning bench's worst point run to 60 ns against its 8 ns read, and the
+# wake-up bench over code and Vtune at the slow corners, which chose its points.
+tuning-long: extracted
+	$(SIGNOFF) sim --samples 0 --out build/tuning_long --corner fast_hot \
+	  --at code=0 --at vtune_mv=200 signoff/vco.toml tuning_long
+
+wakeup-sweep: extracted
+	-$(SIGNOFF) sim -j 8 --samples 0 --out build/wakeup_sweep --corner slow_cold,slow_hot \
+	  --at code=0,7 --at vtune_mv=200,300,600,1000 signoff/vco.toml wakeup
 
 # MODEL PARAMETERS AND DATASHEET FIGURES, FROM THE LAST SIGNOFF RUN
 # The committed parameter files and figures are copies of what that run wrote.

@@ -15,16 +15,10 @@ MODEL_SMOKE  := tb/vco_model_smoke.sv
 
 .PHONY: rtl rtl-sim rtl-model-sim rtl-lint rtl-synth
 
-rtl: $(RTL_BUILD)/vco_sequencer.vvp $(RTL_BUILD)/lint.pass $(RTL_BUILD)/vco_sequencer_tb.pass \
+rtl: $(RTL_BUILD)/lint.pass $(RTL_BUILD)/vco_sequencer_tb.pass \
      $(RTL_BUILD)/vco_model_smoke.pass $(RTL_BUILD)/vco_sequencer_model_tb.pass $(RTL_BUILD)/vco_sequencer_synth.v
 
 # ICARUS IMAGES
-
-# The cosimulation image holds the sequencer alone, because the d_cosim shim takes the
-# first top-level module as the device.
-$(RTL_BUILD)/vco_sequencer.vvp: $(RTL_SOURCE)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s vco_sequencer -o $@ $(RTL_SOURCE)
 
 $(RTL_BUILD)/vco_sequencer_tb.vvp: $(RTL_BENCH) $(BENCH_SHARED) $(RTL_SOURCE)
 	@mkdir -p $(RTL_BUILD)

@@ -29,6 +29,10 @@ Rb2 drive2 b2 1k
 Vtune tune 0 0.6
 Rtune tune vtune 1k
 
+* SOLVER
+* KLU, as in the oscillator benches
+.option klu
+
 * MACRO AND LOAD
 Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
 Xload outp outn 0 mixer_load

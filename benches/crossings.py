@@ -6,7 +6,7 @@ from pathlib import Path
 
 RUNS = {  # run folder: benches and corners
     "corners": (("stress", "tuning", "startup", "powerdown"),
-                ("fast_cold", "fast_hot_low", "slow_bcs", "fast_wcs")),
+                ("fast_cold", "fast_hot_low", "slow_bcs", "fast_wcs", "fast_hot_logic_low")),
     "logic": (("wakeup",), ("logic_low", "logic_high")),
 }
 CONFIGS = ("signoff/vco.limits.toml", "signoff/vco.toml", "signoff/vco_crossings.toml")

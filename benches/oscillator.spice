@@ -41,6 +41,11 @@ Rtune tune vtune 1k
 Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
 Xload outp outn 0 mixer_load
 
+* SOLVER
+* KLU takes a fifth off each transient and gives the same frequencies as
+* Sparse 1.3. It slows the AC and noise runs, whose decks keep Sparse.
+.option klu
+
 * OPERATING POINT
 * ngspice's DC homotopies can miss the PTAT loop's point (pushing at
 * slow_cold fell back to a transient operating point that left TAILBIAS 11 mV

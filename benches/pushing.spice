@@ -34,7 +34,9 @@ foreach code 0 4 7
       alterparam ibias_scale = $&scale
       alterparam tail_ua = $&step
       reset
-      tran 2p 8n 2.8n 2p
+      * Pushing and its split are differences between runs a few MHz apart, so
+      * the 4 ps step's frequency error, common to both, cancels.
+      tran 4p 8n 2.8n 4p
       let ibias = ibias_pin
       set file = pushing_c{$code}_v{$mv}_{$name}.txt
       wrdata $file outd tankd vdd ibias

@@ -1,4 +1,4 @@
-release of the tail bias's fast precharge, bias alone with the core and buffer off
+release of the tail bias's fast precharge and its power-down, bias alone with the core and buffer off
 .include ../ip/vco_core.spice
 .include ../ip/varactor_pair.spice
 .include ../ip/band_bank.spice
@@ -8,7 +8,7 @@ release of the tail bias's fast precharge, bias alone with the core and buffer o
 .include supply_feed.spice
 
 .param period=25n t_bias=20n
-.param t_core={t_bias + 6 * period} t_release={t_core + 8 * period} bit2=1
+.param t_core={t_bias + 6 * period} t_release={t_core + 8 * period} t_off=80u bit2=1
 
 * SUPPLIES
 Vsupply supply 0 {vdd}
@@ -21,12 +21,13 @@ Xref ibias vdd vref reference
 * later, and bias_fast low eight cycles after en_core. The bias block sees
 * en_core, so its filter takes the fine precharge, but the core and the buffer
 * stay off: the tank is still, and the run can span the filter's own time
-* constant at a coarse step.
-Ven enable 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd_logic})
+* constant at a coarse step. en_core and en_bias fall at the end, a cycle
+* apart, as in the sequencer's power-down.
+Ven enable 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd_logic} {t_off} {vdd_logic} {t_off+100p} 0)
 Ren enable en_bias 1k
 Vfast fast 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd_logic} {t_release} {vdd_logic} {t_release+100p} 0)
 Rfast fast bias_fast 1k
-Vcore core 0 pwl(0 0 {t_core} 0 {t_core+100p} {vdd_logic})
+Vcore core 0 pwl(0 0 {t_core} 0 {t_core+100p} {vdd_logic} {t_off-period} {vdd_logic} {t_off-period+100p} 0)
 Rcore core en_core 1k
 Roff 0 off 1k
 Vb2 drive2 0 {bit2*vdd_logic}
@@ -35,6 +36,10 @@ Rb1 0 b1 1k
 Rb0 0 b0 1k
 Vtune tune 0 0.6
 Rtune tune vtune 1k
+
+* SOLVER
+* KLU, as in the oscillator benches
+.option klu
 
 * BLOCKS
 Xbias ibias tailbias bufbias voff von en_bias bias_fast en_core b0 b1 b2 code0 code1 code2 vdd 0 bias
@@ -49,13 +54,14 @@ Rtb vdd tb 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tailbias) v(en_bias) v(bias_fast) v(vdd)
+save v(tailbias) v(en_bias) v(bias_fast) v(vdd) i(vsupply)
 * The filter's time constant is 10 to 20 us over the corners, so the run spans
 * four or more of them, at a coarse step once the precharge is over.
-tran 0.1n 80u 0 20n
+tran 0.1n 80.3u 0 20n
 let tailbias = v(tailbias)
 let en_bias = v(en_bias)
 let bias_fast = v(bias_fast)
 let vdd = v(vdd)
-wrdata release.txt tailbias en_bias bias_fast vdd
+let idd = -i(vsupply)
+wrdata release.txt tailbias en_bias bias_fast vdd idd
 .endc

@@ -1,10 +1,26 @@
-wake-up from power-down with the sequencer in the loop, at mid and low Vtune
+wake-up from power-down at one band code and Vtune, with the sequencer's edges
 .include ../ip/vco.spice
 .include mixer_load.spice
 .include reference.spice
 .include supply_feed.spice
 
-.param vdd_logic=1.2 period=25n kick_charge=16f vtune_ohm=1k
+.param vdd_logic=1.2 kick_charge=16f vtune_ohm=4k
+.param code=0 vtune_mv=200
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+* SEQUENCER TIMING
+* The sequencer's edges on its 40 MHz reference from en_bias, with the counts
+* of rtl/vco_sequencer.sv (a test holds the two equal). With fixed edges the
+* run takes two thirds of the CPU time of one with the sequencer in Icarus
+* through d_cosim, and at slow_cold it settled 1.2 ns later (124.6 against
+* 123.4 ns). The run ends 300 ns after en_core.
+.param core_cycles=6 buffer_cycles=2 fast_hold_cycles=6 ready_cycles=8
+.param t_bias=20n period=25n edge=50p
+* signoff sees only the first word after '=' when it checks that a swept
+* parameter reaches the circuit, so these expressions have no spaces.
+.param t_core={t_bias+core_cycles*period} t_buf={t_core+buffer_cycles*period}
+.param t_fast={t_buf+fast_hold_cycles*period} t_ready={t_buf+ready_cycles*period}
+.csparam t_stop={t_core+300n}
 
 * SUPPLIES
 Vsupply supply 0 {vdd}
@@ -13,48 +29,36 @@ Vref vref 0 {vdd}
 Xref ibias vdd vref reference
 Vlogic vdd_logic 0 {vdd_logic}
 
-* CLOCK, RESET AND WAKE
-* Two wake-ups in one run, because the sequencer's co-simulation does not
-* survive a reset between runs. The code and Vtune change while every
-* enable is low.
-Vclock clk_ref 0 pulse(0 {vdd_logic} 0 100p 100p {period/2-100p} {period})
-Vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd_logic})
-Vwake wake 0 pwl(0 0 60n 0 60.1n {vdd_logic} 540n {vdd_logic} 540.1n 0 665n 0 665.1n {vdd_logic})
-
-* SEQUENCER
-* The bridges and d_cosim default to 1 ns delays and edges, so they are
-* set here. The kit's buffers, extracted from its layout, give the enables
-* their real edges.
-Abridge_in [clk_ref rst_n wake] [clk_ref_d rst_n_d wake_d] to_digital
-Asequencer [clk_ref_d rst_n_d wake_d] [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] sequencer
-Abridge_out [en_bias_d bias_fast_d en_core_d en_buf_d ready_d] [en_bias_l bias_fast_l en_core_l en_buf_l ready_l] to_analog
-.model to_digital adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=50p fall_delay=50p
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_sequencer.vvp"] delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
+* ENABLES
+* The kit's buffers, extracted from its layout, give the enables their real
+* edges, so en_core's edge puts its charge into the tank as on the chip.
+Ven_bias en_bias_l 0 pwl(0 0 {t_bias} 0 {t_bias+edge} {vdd_logic})
+Vbias_fast bias_fast_l 0 pwl(0 0 {t_bias} 0 {t_bias+edge} {vdd_logic} {t_fast} {vdd_logic} {t_fast+edge} 0)
+Ven_core en_core_l 0 pwl(0 0 {t_core} 0 {t_core+edge} {vdd_logic})
+Ven_buf en_buf_l 0 pwl(0 0 {t_buf} 0 {t_buf+edge} {vdd_logic})
 Xdrive_en_bias en_bias en_bias_l vdd_logic 0 sg13g2_buf_2
 Xdrive_bias_fast bias_fast bias_fast_l vdd_logic 0 sg13g2_buf_2
 Xdrive_en_core en_core en_core_l vdd_logic 0 sg13g2_buf_2
 Xdrive_en_buf en_buf en_buf_l vdd_logic 0 sg13g2_buf_2
-Xdrive_ready ready ready_l vdd_logic 0 sg13g2_buf_2
-XPready ready 0 cparasitic c=20f
+Vready ready 0 pwl(0 0 {t_ready} 0 {t_ready+edge} {vdd_logic})
 
 * STATIC PINS
-* Code 0 at mid Vtune settles slowest (its varactor gates move most), code 7
-* at the bottom has the least start-up margin. The pins step while the core is
-* off, halfway between clock edges. A 2 ps run of this bench whose pins stepped
-* on en_core's falling edge (650.6 ns) stopped there with a time step too small.
-Vb0 drive0 0 pwl(0 0 662n 0 663n {vdd_logic})
-Vb1 drive1 0 pwl(0 0 662n 0 663n {vdd_logic})
-Vb2 drive2 0 pwl(0 0 662n 0 663n {vdd_logic})
+Vb0 drive0 0 {bit0*vdd_logic}
+Vb1 drive1 0 {bit1*vdd_logic}
+Vb2 drive2 0 {bit2*vdd_logic}
 Rb0 drive0 b0 1k
 Rb1 drive1 b1 1k
 Rb2 drive2 b2 1k
-Vtune tune 0 pwl(0 0.6 662n 0.6 663n 1.0)
+Vtune tune 0 {vtune_mv/1000}
 * The varactors' mean charge moves as the tank rings up and pulls VTUNE
-* through its source. In single wake-ups without the sequencer at slow_cold,
-* code 0 at 0.6 V settled 21 ns later behind 5 kOhm than behind 1 kOhm, and
-* 56 ns later behind 10 kOhm.
+* through its source, so VTUNE is driven through the largest source resistance
+* that the datasheet allows. At slow_cold, code 0 at 0.6 V settled in 98 ns
+* behind 1 kOhm, 109 ns behind 4 kOhm and 127 ns behind 6 kOhm.
 Rtune tune vtune {vtune_ohm}
+
+* SOLVER
+* KLU, as in the oscillator benches
+.option klu
 
 * MACRO AND LOAD
 Xdut vdd 0 vtune b0 b1 b2 ibias en_bias bias_fast en_core en_buf outp outn vco
@@ -75,8 +79,8 @@ set wr_vecnames
 save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.tailbias) v(en_core) v(en_buf) v(ready) i(vkick) v(vdd)
 * A 4 ps step reads every frequency about 10 MHz low (four times the 2.6 MHz
 * of a 2 ps step), alike at the end and during settling, so the offset cancels
-* in the settling figures. A 2 ps run takes over the 25-minute time-out.
-tran 2p 1165n 0 4p
+* in the settling figures.
+tran 2p $&t_stop 0 4p
 let outd = v(outp) - v(outn)
 let tankd = v(xdut.ta) - v(xdut.tb)
 let tailbias = v(xdut.tailbias)
@@ -85,8 +89,8 @@ let en_buf = v(en_buf)
 let ready = v(ready)
 let ikick = i(vkick)
 let vdd = v(vdd)
-* The co-simulation's clock edges make the simulator take steps far below
-* the printed precision, so the record is put on the 2 ps grid first.
+* The edges make the simulator take steps far below the printed precision,
+* so the record is put on the 2 ps grid first.
 linearize outd tankd tailbias en_core en_buf ready ikick vdd
 wrdata wakeup.txt outd tankd tailbias en_core en_buf ready ikick vdd
 .endc

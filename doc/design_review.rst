@@ -1,18 +1,20 @@
 Design review
 =============
 
-Every review of the plan was made by reading and by analytic estimates, with
-no simulation. The first was made by three reviewers who had no part in the
-plan, each working concrete cases through it by hand. The second was made by
-one reviewer who had no part in it, after the first circuit had run at the
-corners and crossings, and it worked its cases from those runs' figures and
-hand estimates. The third was made the same way on the revised circuit, and
-the fourth on the drawn core. Every finding below was shown with a failing
-case, and no limit of the specification was eased. In the first three
-reviews the plan was changed before the circuit was. The right-hand column
-names the bench, row or test that now covers the case. Where a covering run
-has not been made yet, the row stays on the pending list
-(``signoff/pending``).
+The first four reviews of the plan were made by reading and by analytic
+estimates, with no simulation. The first was made by three reviewers who had
+no part in the plan, each working concrete cases through it by hand. The
+second was made by one reviewer who had no part in it, after the first circuit
+had run at the corners and crossings, and it worked its cases from those runs'
+figures and hand estimates. The third was made the same way on the revised
+circuit, and the fourth on the drawn core. The fifth review read the whole of
+the first release and ran it at points and conditions that its own benches do
+not use, and the sixth read the new tail bias and ran decks of its own. Every
+finding below was shown with a failing case, and no limit of the
+specification was eased. In the first three reviews the plan was changed
+before the circuit was. The right-hand column names the bench, row or test
+that now covers the case. Where a covering run has not been made yet, the row
+says so.
 
 First review
 ------------
@@ -263,3 +265,161 @@ extraction.
      - minor
      - Not changed. Both err on the pessimistic side, the first by about 70 fF on a common-mode node. The layout note states them.
      - Layout note.
+
+Fifth review
+------------
+
+The first release was read whole and run at points and conditions that its
+own benches do not use, and the plan of the second release was read by one
+reviewer who had no part in it, with runs of its own decks. The findings on
+the drawn core (cases 40, 41 and 45) go with the drawing of the rest of the
+macro, and those on the model and the band-select search (cases 43, 50, 51
+and 54 to 56) with the search. Each of those stays open on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - At fast_hot (VDD 1.32 V), code 7 powered down with the logic pins at 1.08 V, the supply drew 3.97 uA: each code inverter's thin-oxide PMOS carried about 0.6 uA at VSG 0.24 V. Every bench drove the pins from VDD.
+     - serious
+     - Every logic pin that reaches a PMOS gate enters the bias block through an inverter with a thick-oxide PMOS (2 nA there), and a second inverter makes the VDD-level signal. The band code reaches the core at VDD level. Every bench drives the logic pins from ``vdd_logic``.
+     - Row crossing_powerdown_current of ``signoff/vco_crossings.toml`` (``powerdown`` at fast_hot_logic_low, VDD 1.32 V, logic 1.08 V), and row powerdown_current.
+   * - 39
+     - The wake-up depends on the source impedance of VTUNE, which nothing stated: as the tank rings up, the varactors' mean charge moves and VTUNE recovers only through its source.
+     - serious
+     - The datasheet states at most 4 kOhm, and ``wakeup`` drives VTUNE through 4 kOhm. Single wake-ups at slow_cold, code 0, Vtune 0.6 V settled in 98, 109 and 127 ns behind 1, 4 and 6 kOhm.
+     - Rows wakeup_time, ready_after_settle, wakeup_time_bottom and ready_after_settle_bottom.
+   * - 40
+     - The tail's 3.5 mA returns on a 0.94 um Metal1 strip into the Metal1 guard ring, above the kit's 1 mA/um, and both varactor gate returns land on that ring.
+     - serious
+     - Open. The strap on the upper metals, its own VSS pin and the quiet return for the gates are drawn with the rest of the macro.
+     - Pending row core_ground_return.
+   * - 41
+     - Magic reads the metal nofill datatype as obstruction, but the kit's NoMetFiller layer (160/0) leaves the extraction unchanged and is honoured by the metal fillers.
+     - serious
+     - Open. The marker is drawn with the rest of the macro.
+     - Pending row nofill_marker.
+   * - 42
+     - The phase-noise estimate was -80.8 dBc/Hz at 1 MHz: 116 nV/rtHz on TAILBIAS from the PTAT loop, passed by the 40 ns filter that the wake-up needed.
+     - serious
+     - The quiet tail bias (see the note "Quiet tail bias"): a 16 kHz filter on a node that only cap_cmim and a buffer's input load, a matched buffer to the tail, and a two-phase precharge while bias_fast is high. TAILBIAS carries 6.2 nV/rtHz at tt.
+     - Row phase_noise_target (``model``), the stretch row phase_noise, and ``make tone`` for the dynamic conversion.
+   * - 43
+     - The model misses pushing, temperature, the top of the tuning range and the wake-up's TAILBIAS dip.
+     - serious
+     - Open. The band-select search leans on these, and they are built with it.
+     - Pending row model_gaps.
+   * - 44
+     - A point at slow_cold settled 27.5 ns later than the bench's code 0 at Vtune 0.6 V.
+     - minor
+     - A sweep over codes 0, 3, 4 and 7 and Vtune 0.2 to 1.0 V at slow_cold and slow_hot put the slowest settling at code 0 and Vtune 0.2 V (the note "Wake-up points"). The bench now runs code 0 at 0.2 V and code 7 at 1.0 V, one wake-up a run.
+     - Rows wakeup_time and wakeup_time_bottom.
+   * - 45
+     - The band switch's eight fingers give side A five diffusion columns and side B four, about 8 fF more on TA over the bank.
+     - minor
+     - Open. An odd finger count goes with the redrawn core.
+     - Pending row band_switch_symmetry.
+   * - 46
+     - At fast_hot, code 0, Vtune 0.2 V the frequency read at 8 ns was still falling.
+     - minor
+     - A 60 ns run (``make tuning-long``) put the 8 ns read 10.6 MHz above the settled frequency, and code 7 at Vtune 1.0 V within 0.4 MHz. ``tuning`` now runs code 0 at 0.2 V to 30 ns and lowers the other codes' tops by its drift after 8 ns. The model bench reads its phase-noise conversions after 40 ns.
+     - ``tuning`` (figure settle_drift_mhz) and its rows; tests in ``tests/test_tuning.py``.
+   * - 47
+     - Start-up was judged only at the ends of Vtune, while the varactor's loss peaks near its threshold.
+     - minor
+     - ``startup`` reads 0.2, 0.4, 0.6 and 1.0 V at every code and corner. The margin falls monotonically toward 1.0 V.
+     - Rows startup_margin, startup_margin_mismatch and startup_target.
+   * - 48
+     - Stress was never run over mismatch, nor after a code step, where code 7's tail current sits on code 0's tank.
+     - minor
+     - Four fixed-seed mismatch samples of ``stress`` at fast_cold, and ``codestep`` saves the stress probes after the step from 7 to 0.
+     - Rows crossing_stress_mismatch and code_step_stress.
+   * - 49
+     - A large filter cap on the node that the tail loads cannot charge within the wake-up, and the en_core dip draws charge from it.
+     - serious
+     - The cap sits on FILT, which the tail does not load. The buffer takes the dip back, and the two-phase precharge charges FILT from the reference before en_core. en_core now follows en_bias by six cycles.
+     - Rows bias_start, wakeup_time and ready_after_settle.
+   * - 50
+     - A code picked cold can lose the top band edge hot.
+     - serious
+     - Open. Goes with the band-select search.
+     - Pending row band_select_search.
+   * - 51
+     - The tail reference follows the code, so trial codes move the filtered bias during a search, now with the filter's 10 us time constant.
+     - serious
+     - Open. The search must hold bias_fast high from its request until done, which the band-select sequencer will do.
+     - Pending row band_select_search.
+   * - 52
+     - A thin-oxide MOS filter cap leaks 18 nA per pF at fast_hot into the quiet node.
+     - serious
+     - The filter cap is cap_cmim (5 pF), and its resistor carries only the buffer's gate leakage, tens of pA.
+     - Row bias_release (``release``, TAILBIAS after bias_fast falls).
+   * - 53
+     - Five time constants of a 100 kHz filter would make each wake-up run several microseconds long.
+     - serious
+     - The filter is precharged while bias_fast is high, so the wake-up run keeps its length. The move at the release is shown by a short run of the bias alone, the one exception to the bench's five-time-constant rule.
+     - Row bias_release.
+   * - 54
+     - One calibration Vtune mis-centres the code by about 28 MHz.
+     - minor
+     - Open. Goes with the band-select search.
+     - Pending row band_select_search.
+   * - 55
+     - The power-down order names neither en_div nor an abort of the search.
+     - minor
+     - Open. Goes with the band-select search.
+     - Pending row band_select_search.
+   * - 56
+     - VTUNE may not have settled at the first count window.
+     - minor
+     - Open. Goes with the band-select search.
+     - Pending row band_select_search.
+
+Sixth review
+------------
+
+The quiet tail bias was read and run by one reviewer who had no part in it,
+with decks of its own at the corners, at slow MOS with bcs passives, and over
+mismatch. The power-down and the start-up clamp were changed where the table
+says, and the rest is stated in the note "Quiet tail bias".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - At power-down the supply drew 2.9 to 5.8 mA for 58 to 92 ns: EN_BIAS_N, from the thick-oxide input inverter, turned the two wide headers off slowly while the clamps already pulled the OTAs' nodes down.
+     - serious
+     - A VDD-level inverter (EN_OFF) drives the headers and the clamps. The supply falls under 70 uA within 5 ns of en_bias at tt, slow_cold, slow_hot and fast_hot, code 7.
+     - A deck of the bias with the core through the power-down, run while designing; row powerdown_current for the end state.
+   * - 58
+     - The coarse precharge copies REFG, so TAILBIAS starts one helper offset from its final value at en_core (up to 26 mV at slow MOS with bcs passives, code 7), which the fine phase removes with 30 to 45 ns.
+     - minor
+     - Not changed. Precharging from REF instead gave about the same TAILBIAS 20 ns after en_core, where the en_core dip dominates. The note states the cost, about 10 ns of wake-up at slow_hot.
+     - Rows wakeup_time and bias_start.
+   * - 59
+     - The helpers' offsets of 14 to 35 mV at 1.08 V take drain room, the helper's DC loop gain is -0.8 dB at slow MOS with bcs passives and code 7, and TAILBIAS moves 7.7 to 30.2 mV/V with VDD (release one 5.7 to 22.9).
+     - minor
+     - Not changed. The tail current is 3.3 % low there, and the pushing rows hold.
+     - Rows pushing_target, startup_target and output_swing_target.
+   * - 60
+     - The start-up clamp's comment claimed under 20 mV across it in operation. It is 22 mV at slow_hot and 35 mV at slow MOS with bcs passives.
+     - minor
+     - Comment corrected.
+     - ``ip/bias.spice``.
+   * - 61
+     - Mismatch gives the pair of OTAs a random offset of 0.81 to 0.89 mV sigma on TAILBIAS.
+     - minor
+     - Not changed. 1 mV on TAILBIAS is about 1 MHz at Vtune 0.2 V, inside the band margins.
+     - Rows band_coverage_mismatch and startup_margin_mismatch.

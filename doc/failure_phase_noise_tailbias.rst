@@ -33,12 +33,13 @@ of the supply current.
 Fix
 ---
 
-Not fixed. The row is a stretch row and gates nothing, so it stays printed as
-missed and is listed in ``signoff/pending``. The estimate names the path, and
-three ways out are open for a later release:
+The first release left the row missed and listed. The second filters the
+tail's bias at 16 kHz, on a node that carries no DC, and drives the tail
+through a buffer whose offset a matched helper cancels (note on the quiet tail
+bias). Two things that the first release's list of ways out did not foresee
+set the form. The tail's own gates leak 17.4 nA at fast_hot, so any filter
+resistor in series with them leaves a drop that appears only once the bypass
+opens, and a single OTA follower moves TAILBIAS by 44 to 77 mV/V with VDD.
 
-- a larger filter cap with a bypass that stays on until the bias has settled,
-  which lowers the corner below 1 MHz but needs about 25 pF;
-- a lower-noise PTAT amplifier and mirror (longer and wider devices);
-- a smaller amplitude-to-frequency conversion at the Vtune ends, which would
-  also lower the pushing.
+TAILBIAS now carries 6.2 nV/rtHz at 1 MHz at tt (5.0 to 7.9 nV/rtHz over the
+corners), and its FM path fell by 25 dB. The estimate is RESULT_SENTENCE

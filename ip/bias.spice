@@ -20,6 +20,8 @@ XMi6n CORE_N EN_CORE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * VDD-LEVEL COPIES
 XMo1p EN_BIAS_V EN_BIAS_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ drives the PMOS power-down switches
 XMo1n EN_BIAS_V EN_BIAS_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo0p EN_OFF EN_BIAS_V VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.2p ad=1.52p ps=11.4u pd=7.52u    $ drives the two wide headers; from the weak input stage they took 60 to 90 ns to turn off and let 3 to 6 mA through at power-down, from this the supply is under 70 uA 5 ns after EN_BIAS falls
+XMo0n EN_OFF EN_BIAS_V VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ turns the headers on at wake-up
 XMo2p FAST_V FAST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ precharge phase logic
 XMo2n FAST_V FAST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo3p CODE0 B0_N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ the core's band switch gates and return drivers, 0.4 pF at bit 2
@@ -33,7 +35,7 @@ XMo5n CODE2 B2_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * The branch is opened at the top so that the reference source runs into
 * its own supply and stops, instead of into a clamp.
 XMsn IBIAS EN_BIAS_V BUFBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ transmission gate, small for leakage at fast_hot
-XMsp IBIAS EN_BIAS_N BUFBIAS VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ as XMsn
+XMsp IBIAS EN_OFF BUFBIAS VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ as XMsn
 XMd BUFBIAS BUFBIAS DSRC VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit of the buffer sinks, 50 uA
 XMr DSRC EN_BIAS VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u    $ in series with the diode as the buffer enable is with the sinks, and driven from the logic pin as that one is
 
@@ -92,14 +94,15 @@ XMtr TR EN_BIAS VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=
 * HELPER OTA
 * While the PTAT loop starts, its copies drive REF to VDD before the helper
 * has REFG up. The clamp holds REF within one VGS of REFG and takes 5 ns off
-* the bias's start-up at slow_cold. It sits at under 20 mV in operation.
+* the bias's start-up at slow_cold. In operation REF sits 22 to 35 mV above
+* REFG at slow corners, under the clamp's threshold.
 XMdc REF REF REFG VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=4.4p ad=3.04p ps=22.8u pd=15.04u    $ start-up clamp
 XMhs HELPS BUFBIAS VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u    $ four units of the bias diode, 200 uA, so that REFG charges the filter in tens of ns
 XMh1 HELPL REF HELPS VSS sg13_lv_nmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb1, for the same offset
 XMh2 REFG REFG HELPS VSS sg13_lv_nmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb2
 XMh3 HELPL HELPL HELPV VDD sg13_lv_pmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb3
 XMh4 REFG HELPL HELPV VDD sg13_lv_pmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb4
-XMhh HELPV EN_BIAS_N VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 as=108p ad=108p ps=680u pd=680u    $ as XMbh
+XMhh HELPV EN_OFF VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 as=108p ad=108p ps=680u pd=680u    $ as XMbh
 
 * TAIL FILTER
 * The filter feeds cap_cmim and the buffer's input alone, whose gate leakage
@@ -141,7 +144,7 @@ XMb1 BUFL FILT BUFS VSS sg13_lv_nmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u p
 XMb2 TAILBIAS TAILBIAS BUFS VSS sg13_lv_nmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb1, the feedback side
 XMb3 BUFL BUFL BUFV VDD sg13_lv_pmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ wide, so that XMb1 keeps 0.1 V of drain room at slow_hot
 XMb4 TAILBIAS BUFL BUFV VDD sg13_lv_pmos w=160u l=0.5u ng=32 as=40p ad=40p ps=200u pd=200u    $ as XMb3
-XMbh BUFV EN_BIAS_N VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 as=108p ad=108p ps=680u pd=680u    $ power-down header; the wide loads leak 0.9 uA each at ff and 85 C without it, a thick-oxide one nothing, and 17 mV at slow_hot keeps the loads' drain room
+XMbh BUFV EN_OFF VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 as=108p ad=108p ps=680u pd=680u    $ power-down header; the wide loads leak 0.9 uA each at ff and 85 C without it, a thick-oxide one nothing, and 17 mV at slow_hot keeps the loads' drain room
 XCt TAILBIAS VSS cap_cmim w=36.5u l=36.5u    $ 2 pF, with the tail's gates the buffer's dominant pole and the store against the 2f ripple
 
 * BAND SWITCH LEVELS
@@ -157,11 +160,11 @@ XCv VOFF VSS cap_cmim w=14u l=14u    $ 0.3 pF against the 2f ripple through the 
 XCon VON VSS cap_cmim w=14u l=14u    $ 0.3 pF
 
 * POWER-DOWN CLAMPS
-XMct TAILBIAS EN_BIAS_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, holds the node at 0 V with no current
-XMcr REF EN_BIAS_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size; FILT follows through the filter
-XMcg REFG EN_BIAS_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size
-XMcb BUFBIAS EN_BIAS_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, also stops the buffer sinks
-XMcv VOFF EN_BIAS_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, discharges the string
+XMct TAILBIAS EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, holds the node at 0 V with no current
+XMcr REF EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size; FILT follows through the filter
+XMcg REFG EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size
+XMcb BUFBIAS EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, also stops the buffer sinks
+XMcv VOFF EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, discharges the string
 
 * WIRING
 XPd BUFBIAS VSS cparasitic c=10f    $ wire estimate

@@ -334,8 +334,8 @@ def measure(folder):
     fit_points += [(STEP_CODE, tune, vdd, 0, 0) for vdd in STEP_SUPPLIES for tune in FIT_STEP_TUNES]
     check_points = [(code, tune, supply, 0, 0) for code in CHECK_CODES for tune in CHECK_TUNES]
     check_points += [(STEP_CODE, tune, vdd, 0, 0) for vdd in STEP_SUPPLIES for tune in CHECK_STEP_TUNES]
-    noise_points = [(STEP_CODE, tune, supply, tail, string) for tune in NOISE_TUNES
-                    for tail, string in ((0, 0), (TAIL_STEP_UA, 0), (0, STRING_STEP_UA))]
+    noise_points = [(STEP_CODE, tune, supply, tail, 0) for tune in NOISE_TUNES for tail in (0, TAIL_STEP_UA)]
+    string_points = [(STEP_CODE, tune, supply, 0, STRING_STEP_UA) for tune in NOISE_TUNES]
 
     states = run_states(folder, env)
     states["tau_filter_ns"] = run_filter_ac(folder, env)
@@ -358,15 +358,16 @@ def measure(folder):
     # Phase noise at the step code, worst of three Vtune. The tail current's
     # change is read from the supply current, as the step's own current does
     # not pass through VDD. The settled runs go to a folder of their own, since
-    # their names are those of the calibration points.
+    # their names are those of the calibration points. The bank returns' path
+    # stays some 10 dB under the total, so its conversion comes from the short runs.
     calibrated = {p["tune"]: p for p in calibration if p["code"] == STEP_CODE and p["supply"] == supply}
     noise_folder = folder / "noise"
     noise_folder.mkdir(exist_ok=True)
     settled = run_points(noise_folder, env, "settled", noise_points, NOISE_RUN_S, NOISE_SETTLE_S,
                          NOISE_STEP_PS)
-    centre = {p["tune"]: p for p in settled if not p["tail"] and not p["string"]}
+    centre = {p["tune"]: p for p in settled if not p["tail"]}
     tail_stepped = {p["tune"]: p for p in settled if p["tail"]}
-    string_stepped = {p["tune"]: p for p in settled if p["string"]}
+    string_stepped = {p["tune"]: p for p in run_points(folder, env, "steps", string_points)}
     circuit = deck.strip_control(deck.circuit("benches/oscillator.spice", env))
     worst = None
     for tune in NOISE_TUNES:
@@ -381,7 +382,8 @@ def measure(folder):
             "code": STEP_CODE, "vtune": tune, "vdd": supply, "f0_hz": base["freq"],
             "tank_peak_v": base["tank_peak"], "tank_q": ac["tank_q"], "loss_s": ac["loss_s"],
             "kv_hz_per_v": float(slope), "kt_hz": kt_hz,
-            "ks_hz_per_v": (string["freq"] - base["freq"]) / (string["voff"] - base["voff"])})
+            "ks_hz_per_v": (string["freq"] - calibrated[tune]["freq"])
+            / (string["voff"] - calibrated[tune]["voff"])})
         label = f"v{round(tune * 1000)}"
         figures.add(f"phase_noise_{label}_dbc_hz", noise["phase_noise_dbc_hz"], ".2f")
         figures.add(f"tailbias_fm_{label}_dbc_hz", noise["tailbias_fm_dbc_hz"], ".2f")

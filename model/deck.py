@@ -98,14 +98,20 @@ def run_many(folder, decks, limit=1):
             deck = folder / f"{name}.spice"
             log = folder / f"{name}.log"
             deck.write_text(text + "\n.end\n")
-            output = open(log, "w")
+            # stderr goes to a file of its own and follows stdout in the log, because the
+            # two streams written into one file split the block-buffered stdout mid-line.
+            output, errors = open(log, "w"), open(folder / f"{name}.stderr", "w+")
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
-            running.append((process, output, deck, log))
+                                       stderr=errors)
+            running.append((process, output, errors, deck, log))
             logs.append(log)
-        process, output, deck, log = running.pop(0)
+        process, output, errors, deck, log = running.pop(0)
         status = process.wait()
+        errors.seek(0)
+        output.write(errors.read())
         output.close()
+        errors.close()
+        Path(errors.name).unlink()
         try:
             check(deck, log, status)
         except DeckError:

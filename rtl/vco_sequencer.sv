@@ -1,7 +1,5 @@
 // Power-up and power-down sequencer for the VCO enables.
 
-// The d_cosim shim steps Icarus in units of the time precision, which defaults to 1 s
-// without this line, and the design then never advances in ngspice.
 `timescale 1ns / 1ps
 
 module vco_sequencer #(

@@ -5,23 +5,21 @@ import wakeup
 from conftest import (assert_fails, copy_run, cut_row, drop_column,
                       figures, replace_field, run_script, write_table)
 
-RUNS = ("c0_v600", "c7_v1000")
 STEP = 2e-12
 QUIET_STEP = 0.1e-9
-END = 1110e-9
 CLOCK = 25e-9
 VDD = 1.08
-CORE = {"c0_v600": 225e-9, "c7_v1000": 840e-9}
-READY = {"c0_v600": 475e-9, "c7_v1000": 1090e-9}
-POWER_DOWN = 550e-9  # ready falls here, then en_buf and en_core one clock apart
-SEGMENT_END = {"c0_v600": POWER_DOWN - 1e-9, "c7_v1000": END}
+CORE = 250e-9
+READY = CORE + 10 * CLOCK
+END = 550e-9
 KICK_LEAD = 1e-9
-FINAL_MHZ = {"c0_v600": 6080.0, "c7_v1000": 5460.0}
-AMP_TAU = {"c0_v600": 20e-9, "c7_v1000": 12e-9}
-KICK_TANK = {"c0_v600": 0.8e-3, "c7_v1000": 0.6e-3}
-DIP = {"c0_v600": 0.035, "c7_v1000": 0.028}
+FINAL_MHZ = 6080.0
+AMP_TAU = 20e-9
+KICK_TANK = 0.8e-3
+DIP = 0.035
 FINAL_AMP = 0.3
 DB_1 = 10 ** (-1 / 20)
+ONE_WAKEUP = "where one wake-up needs one rise of each and no fall"
 
 
 def gauss(time, centre, width):
@@ -29,9 +27,15 @@ def gauss(time, centre, width):
 
 
 def logic(time, edge):
-    if edge is None:
-        return np.zeros_like(time)
     return VDD * np.clip((time - edge + 1e-9) / 2e-9, 0, 1)
+
+
+def levels(time, edges):
+    # rises and falls in turn
+    level = np.zeros_like(time)
+    for number, edge in enumerate(edges):
+        level += (-1) ** number * logic(time, edge)
+    return level
 
 
 def triangle(time, start):
@@ -49,78 +53,46 @@ def chirp_cycles(start, stop, step, tau):
 
 # RUN WRITER
 
-def time_grid(stop, busy):
-    # Fine steps while anything moves and coarse ones while every enable is low, both on one
-    # integer grid so that no two times print alike.
+def time_grid(stop):
+    # Fine steps from shortly before the wake-up and coarse ones while every enable is low, both
+    # on one integer grid so that no two times print alike.
     ticks = np.arange(round(stop / STEP) + 1)
     time = ticks * STEP
-    keep = ticks % round(QUIET_STEP / STEP) == 0
-    for start, end in busy:
-        keep |= (time >= start) & (time <= end)
+    keep = (ticks % round(QUIET_STEP / STEP) == 0) | (time >= CORE - 12e-9)
     return time[keep]
 
 
-def add_wakeup(columns, time, run, off, final_mhz, amp_tau, step_hz=0.0, freq_tau=20e-9,
-               dead=False, kick_a=2e-3, kick_tank=0.8e-3, dip=0.035, ripple=0.0, edge_step=0.0,
-               enable=0.0):
-    t_core = CORE[run]
-    since = np.maximum(time - t_core, 0)
+def write_run(folder, core=(CORE,), ready=(READY,), stop=END, kick_floor=10e-6,
+              final_mhz=FINAL_MHZ, amp_tau=AMP_TAU, step_hz=0.0, freq_tau=20e-9, dead=False,
+              kick_a=2e-3, kick_tank=KICK_TANK, dip=DIP, ripple=0.0, edge_step=0.0):
+    # The tank, kick and tail bias follow CORE, while the logic edges are set apart.
+    time = time_grid(stop)
+    since = np.maximum(time - CORE, 0)
     phase = 2 * np.pi * (final_mhz * 1e6 * since + chirp_cycles(0, since, step_hz, freq_tau))
     envelope = FINAL_AMP * (1 - np.exp(-since / amp_tau))
     if dead:
-        envelope = 0.05 * np.exp(-since / 5e-9) * (time > t_core)
-
-    # The buffer stops at en_buf's fall and the tank rings down after en_core's.
-    envelope *= np.exp(-np.maximum(time - off[1], 0) / 1e-9)
+        envelope = 0.05 * np.exp(-since / 5e-9) * (time > CORE)
     tank = envelope * np.sin(phase)
-    columns["outd"] += tank * (time < off[0])
+    columns = {"time": time, "outd": tank}
 
-    # kick pulse just after en_core starts to rise, and tank bumps inside and outside its window
-    kick = t_core - KICK_LEAD
-    columns["ikick"] += kick_a * triangle(time, kick)
-    columns["tankd"] += (1.3 * tank - kick_tank * gauss(time, kick + 60e-12, 10e-12)
-                         + 5e-3 * gauss(time, kick - 200e-12, 10e-12)
-                         + 3e-3 * gauss(time, kick + 200e-12, 10e-12))
+    # kick pulse just before en_core's crossing, and tank bumps inside and outside its window
+    kick = CORE - KICK_LEAD
+    columns["tankd"] = (1.3 * tank - kick_tank * gauss(time, kick + 60e-12, 10e-12)
+                        + 5e-3 * gauss(time, kick - 200e-12, 10e-12)
+                        + 3e-3 * gauss(time, kick + 200e-12, 10e-12))
+    columns["ikick"] = kick_floor + kick_a * triangle(time, kick)
 
-    columns["tailbias"] += (0.25 * gauss(time, t_core - 10e-9, 1e-9)
-                            - dip * gauss(time, t_core + 40e-9, 5e-9)
-                            - 0.1 * gauss(time, t_core + 130e-9, 5e-9)
-                            + ripple * envelope / FINAL_AMP * np.sin(2 * phase + 0.7)
-                            - edge_step * edge_dip(time, t_core + enable))
-    columns["en_core"] += logic(time, t_core + enable) - logic(time, off[1])
-    columns["en_buf"] += logic(time, t_core + 5e-9) - logic(time, off[0])
+    # TAILBIAS with a bump before the edge and a second dip past the dip window
+    columns["tailbias"] = (0.65 + 0.25 * gauss(time, CORE - 10e-9, 1e-9)
+                           - dip * gauss(time, CORE + 40e-9, 5e-9)
+                           - 0.1 * gauss(time, CORE + 130e-9, 5e-9)
+                           + ripple * envelope / FINAL_AMP * np.sin(2 * phase + 0.7))
+    if edge_step:
+        columns["tailbias"] -= edge_step * edge_dip(time, core[0])
 
-
-def write_run(folder, first=None, second=None, power_down=POWER_DOWN, ready_falls=True,
-              stop=END, kick_floor=10e-6, fall_kick_a=-2e-3, fall_kick_tank=0.9e-3, **options):
-    core_off = power_down + 2 * CLOCK
-    time = time_grid(stop, [(CORE["c0_v600"] - 12e-9, core_off + 10e-9),
-                            (CORE["c7_v1000"] - 12e-9, stop)])
-    columns = {"time": time}
-    for name in ("outd", "tankd", "tailbias", "en_core", "en_buf", "ready"):
-        columns[name] = np.zeros_like(time)
-    columns["ikick"] = np.full_like(time, kick_floor)
-    columns["tailbias"] += 0.65
-
-    # Every enable drops at the power-down, and the second wake-up stays on to the end.
-    offs = ((power_down + CLOCK, core_off), (np.inf, np.inf))
-    readies = []
-    for run, off, own in zip(RUNS, offs, (first, second)):
-        wake = {"final_mhz": FINAL_MHZ[run], "amp_tau": AMP_TAU[run], "kick_tank": KICK_TANK[run],
-                "dip": DIP[run], "ready": READY[run], **options, **(own or {})}
-        readies.append(wake.pop("ready"))
-        add_wakeup(columns, time, run, off, **wake)
-
-    # negative kick at en_core's fall
-    columns["ikick"] += fall_kick_a * triangle(time, core_off)
-    columns["tankd"] += fall_kick_tank * gauss(time, core_off + 60e-12, 10e-12)
-
-    first_ready, second_ready = readies
-    if ready_falls:
-        columns["ready"] = (logic(time, first_ready) - logic(time, power_down)
-                            + logic(time, second_ready))
-    else:
-        columns["ready"] = logic(time, first_ready)
+    columns["en_core"] = levels(time, core)
+    columns["en_buf"] = logic(time, CORE + 5e-9)
+    columns["ready"] = levels(time, ready)
     columns["vdd"] = np.full_like(time, VDD)
     write_table(folder / "wakeup.txt", columns)
     return folder
@@ -146,81 +118,61 @@ def envelope_settle(tau, freq, step, ratio=DB_1):
 
 # KNOWN ANSWERS
 
+def test_figure_names(amplitude_result):
+    assert sorted(amplitude_result) == sorted(wakeup.FORMS)
+
+
 def test_amplitude_settling(amplitude_result):
-    for run in RUNS:
-        early, late = envelope_settle(AMP_TAU[run], FINAL_MHZ[run] * 1e6, STEP)
-        settle_ns = amplitude_result[f"settle_ns_{run}"]
-        assert early * 1e9 - 0.002 <= settle_ns <= late * 1e9 + 0.002
-        assert amplitude_result[f"ready_margin_ns_{run}"] == pytest.approx(
-            250 - settle_ns, abs=0.002)
-    assert amplitude_result["settle_ns_c0_v600"] > amplitude_result["settle_ns_c7_v1000"] + 8
-    assert amplitude_result["settle_ns"] == amplitude_result["settle_ns_c0_v600"]
-    assert amplitude_result["ready_margin_ns"] == amplitude_result["ready_margin_ns_c0_v600"]
+    early, late = envelope_settle(AMP_TAU, FINAL_MHZ * 1e6, STEP)
+    settle_ns = amplitude_result["settle_ns"]
+    assert early * 1e9 - 0.002 <= settle_ns <= late * 1e9 + 0.002
+    assert amplitude_result["ready_margin_ns"] == pytest.approx(250 - settle_ns, abs=0.002)
 
 
 def test_final_state_and_edges(amplitude_result):
-    for run in RUNS:
-        assert amplitude_result[f"t_core_ns_{run}"] == pytest.approx(CORE[run] * 1e9, abs=0.005)
-        assert amplitude_result[f"t_ready_ns_{run}"] == pytest.approx(READY[run] * 1e9, abs=0.005)
-        assert amplitude_result[f"final_freq_mhz_{run}"] == pytest.approx(FINAL_MHZ[run], abs=0.1)
-        assert amplitude_result[f"final_amp_mv_{run}"] == pytest.approx(300, abs=0.5)
-        assert amplitude_result[f"freq_error_200ns_mhz_{run}"] == pytest.approx(0, abs=0.01)
+    assert amplitude_result["t_core_ns"] == pytest.approx(CORE * 1e9, abs=0.005)
+    assert amplitude_result["t_ready_ns"] == pytest.approx(READY * 1e9, abs=0.005)
+    assert amplitude_result["final_freq_mhz"] == pytest.approx(FINAL_MHZ, abs=0.1)
+    assert amplitude_result["final_amp_mv"] == pytest.approx(300, abs=0.5)
+    assert amplitude_result["freq_error_200ns_mhz"] == pytest.approx(0, abs=0.01)
 
 
 def test_kick(amplitude_result):
-    assert amplitude_result["kick_mv_c0_v600"] == pytest.approx(0.8, abs=0.005)
-    assert amplitude_result["kick_mv_c7_v1000"] == pytest.approx(0.6, abs=0.005)
+    # The 5 and 3 mV bumps 200 ps either side of the kick lie outside its window.
     assert amplitude_result["kick_mv"] == pytest.approx(0.8, abs=0.005)
 
 
-def test_kick_at_core_fall_is_ignored(amplitude_run, amplitude_result):
-    # The default run holds a larger negative kick at en_core's fall, which neither wake-up sees.
-    table = wakeup.vcomeas.read_table(amplitude_run / "wakeup.txt", wakeup.COLUMNS)
-    time, ikick = table["time"], table["ikick"]
-    assert time[np.argmin(ikick)] == pytest.approx(POWER_DOWN + 2 * CLOCK, abs=0.1e-9)
-    assert ikick.min() < -1.9e-3
-    assert amplitude_result["kick_mv_c0_v600"] == pytest.approx(0.8, abs=0.005)
-    assert amplitude_result["kick_mv_c7_v1000"] == pytest.approx(0.6, abs=0.005)
-
-
 def test_kick_over_limit_fails_the_row(tmp_path):
-    result = figures(run_script("wakeup.py", write_run(tmp_path, second={"kick_tank": 1.5e-3})))
-    assert result["kick_mv_c7_v1000"] == pytest.approx(1.5, abs=0.005)
-    assert result["kick_mv"] == pytest.approx(1.5, abs=0.005)
-    assert result["settle_ns_c7_v1000"] == 1e6
-    assert result["settle_ns_c0_v600"] < 100
-    assert result["settle_ns"] == 1e6
-    assert result["ready_margin_ns"] == -1e6
+    result = run_script("wakeup.py", write_run(tmp_path, kick_tank=1.5e-3))
+    values = figures(result)
+    assert values["kick_mv"] == pytest.approx(1.5, abs=0.005)
+    assert values["settle_ns"] == 1e6
+    assert values["ready_margin_ns"] == -1e6
+    assert "wakeup.txt: kick of 1.500 mV is over 1 mV" in result.stderr
+    assert values["final_freq_mhz"] == pytest.approx(FINAL_MHZ, abs=0.1)
+    assert values["tailbias_dip_mv"] == pytest.approx(35, abs=0.01)
 
 
 def test_tailbias_dip(amplitude_result):
-    assert amplitude_result["tailbias_dip_mv_c0_v600"] == pytest.approx(35, abs=0.01)
-    assert amplitude_result["tailbias_dip_mv_c7_v1000"] == pytest.approx(28, abs=0.01)
     assert amplitude_result["tailbias_dip_mv"] == pytest.approx(35, abs=0.01)
     assert amplitude_result["tailbias_ripple_mvpp"] == pytest.approx(0, abs=0.01)
 
 
-@pytest.mark.parametrize("order", ["first", "second"])
-def test_tailbias_ripple_apart_from_dip(tmp_path, order):
-    # A 2f ripple that grows with the tank rides on the dips, 40 and 30 mV peak.
-    large, small = {"ripple": 0.04}, {"ripple": 0.03}
-    first, second = (large, small) if order == "first" else (small, large)
-    result = figures(run_script("wakeup.py", write_run(tmp_path, first, second)))
-    for run, own in zip(RUNS, (first, second)):
-        assert result[f"tailbias_dip_mv_{run}"] == pytest.approx(DIP[run] * 1e3, abs=0.1)
-        assert result[f"tailbias_ripple_mvpp_{run}"] == pytest.approx(2e3 * own["ripple"], abs=1)
-    assert result["tailbias_dip_mv"] == pytest.approx(35, abs=0.1)
-    assert result["tailbias_ripple_mvpp"] == pytest.approx(80, abs=1)
+@pytest.mark.parametrize("ripple", [0.03, 0.04])
+def test_tailbias_ripple_apart_from_dip(tmp_path, ripple):
+    # A 2f ripple that grows with the tank rides on the dip.
+    result = figures(run_script("wakeup.py", write_run(tmp_path, ripple=ripple)))
+    assert result["tailbias_dip_mv"] == pytest.approx(DIP * 1e3, abs=0.1)
+    assert result["tailbias_ripple_mvpp"] == pytest.approx(2e3 * ripple, abs=1)
 
 
 def test_tailbias_step_at_edge(tmp_path):
     # A step of 150 mV that starts with en_core's ramp, half of it before the mid-level crossing,
     # under a 2f ripple of 5 mV peak
-    options = {"dip": 0.0, "edge_step": 0.15, "ripple": 0.005}
-    result = figures(run_script("wakeup.py", write_run(tmp_path, **options)))
-    for run in RUNS:
-        assert result[f"tailbias_dip_mv_{run}"] == pytest.approx(150, abs=0.1)
-        assert result[f"tailbias_ripple_mvpp_{run}"] == pytest.approx(10, abs=0.2)
+    result = figures(run_script("wakeup.py",
+                                write_run(tmp_path, dip=0.0, edge_step=0.15, ripple=0.005)))
+    assert result["tailbias_dip_mv"] == pytest.approx(150, abs=0.1)
+    assert result["tailbias_ripple_mvpp"] == pytest.approx(10, abs=0.2)
 
 
 def test_period_means():
@@ -245,29 +197,27 @@ def test_frequency_settling(tmp_path):
                                                        freq_tau=tau)))
 
     # end of the first 20-period window whose mean lies within 1 MHz of the final one
-    for run in RUNS:
-        final_hz = FINAL_MHZ[run] * 1e6
-        end = SEGMENT_END[run] - CORE[run]
-        residual = chirp_cycles(end - 20 / final_hz, end, step_hz, tau) * final_hz / 20
-        width = 20 / (final_hz + 1e6 + residual)
-        chirp = step_hz * tau * (np.exp(width / tau) - 1) / width
-        settle_ns = tau * np.log(chirp / (1e6 + residual)) * 1e9
-        period_ns = 1e3 / FINAL_MHZ[run]
-        assert settle_ns - 0.01 <= result[f"settle_ns_{run}"] <= settle_ns + period_ns + 0.01
-        assert result[f"ready_margin_ns_{run}"] == pytest.approx(
-            250 - result[f"settle_ns_{run}"], abs=0.002)
-        assert result[f"final_freq_mhz_{run}"] == pytest.approx(FINAL_MHZ[run], abs=0.1)
+    final_hz = FINAL_MHZ * 1e6
+    end = END - CORE
+    residual = chirp_cycles(end - 20 / final_hz, end, step_hz, tau) * final_hz / 20
+    width = 20 / (final_hz + 1e6 + residual)
+    chirp = step_hz * tau * (np.exp(width / tau) - 1) / width
+    settle_ns = tau * np.log(chirp / (1e6 + residual)) * 1e9
+    period_ns = 1e3 / FINAL_MHZ
+    assert settle_ns - 0.01 <= result["settle_ns"] <= settle_ns + period_ns + 0.01
+    assert result["ready_margin_ns"] == pytest.approx(250 - result["settle_ns"], abs=0.002)
+    assert result["final_freq_mhz"] == pytest.approx(FINAL_MHZ, abs=0.1)
 
 
-def error_200ns(run, step_hz, tau):
+def error_200ns(step_hz, tau):
     # window means from the chirp, with the 200 ns window ending half a period early
-    final_hz = FINAL_MHZ[run] * 1e6
+    final_hz = FINAL_MHZ * 1e6
     span = 20 / final_hz
 
     def window_mhz(end):
         return chirp_cycles(end - span, end, step_hz, tau) / span / 1e6
 
-    return window_mhz(200e-9 - 0.5 / final_hz) - window_mhz(SEGMENT_END[run] - CORE[run])
+    return window_mhz(200e-9 - 0.5 / final_hz) - window_mhz(END - CORE)
 
 
 @pytest.mark.parametrize("step_hz", [300e6, -300e6])
@@ -275,53 +225,23 @@ def test_frequency_error_at_200ns(tmp_path, step_hz):
     tau = 40e-9
     result = figures(run_script("wakeup.py", write_run(tmp_path, amp_tau=4e-9, step_hz=step_hz,
                                                        freq_tau=tau)))
-    for run, size in zip(RUNS, (2.02, 1.75)):
-        expected = error_200ns(run, step_hz, tau)
-        assert expected == pytest.approx(np.sign(step_hz) * size, abs=0.01)
-        assert result[f"freq_error_200ns_mhz_{run}"] == pytest.approx(expected, abs=0.1)
-    assert result["freq_error_200ns_mhz"] == pytest.approx(error_200ns("c0_v600", step_hz, tau),
-                                                           abs=0.1)
-
-
-@pytest.mark.parametrize("order", ["first", "second"])
-def test_worst_run(tmp_path, order):
-    slow = {"amp_tau": 30e-9, "kick_tank": 0.9e-3, "dip": 0.05, "step_hz": -400e6,
-            "freq_tau": 40e-9}
-    fast = {"amp_tau": 20e-9, "kick_tank": 0.6e-3, "dip": 0.02, "step_hz": 500e6,
-            "freq_tau": 30e-9}
-    first, second = (slow, fast) if order == "first" else (fast, slow)
-    result = figures(run_script("wakeup.py", write_run(tmp_path, first, second)))
-
-    slow_run, fast_run = RUNS if order == "first" else RUNS[::-1]
-    assert result["settle_ns"] == result[f"settle_ns_{slow_run}"]
-    assert result["settle_ns"] > result[f"settle_ns_{fast_run}"] + 30
-    assert result["ready_margin_ns"] == result[f"ready_margin_ns_{slow_run}"]
-    assert result[f"kick_mv_{fast_run}"] == pytest.approx(0.6, abs=0.005)
-    assert result["kick_mv"] == pytest.approx(0.9, abs=0.005)
-    assert result[f"tailbias_dip_mv_{fast_run}"] == pytest.approx(20, abs=0.01)
-    assert result["tailbias_dip_mv"] == pytest.approx(50, abs=0.01)
-
-    # the negative error is larger in magnitude and keeps its sign
-    assert result[f"freq_error_200ns_mhz_{fast_run}"] == pytest.approx(
-        error_200ns(fast_run, 500e6, 30e-9), abs=0.1)
-    assert result[f"freq_error_200ns_mhz_{fast_run}"] > 0.5
-    assert result["freq_error_200ns_mhz"] == pytest.approx(
-        error_200ns(slow_run, -400e6, 40e-9), abs=0.1)
-    assert result["freq_error_200ns_mhz"] < -2
+    expected = error_200ns(step_hz, tau)
+    assert expected == pytest.approx(np.sign(step_hz) * 1.94, abs=0.01)
+    assert result["freq_error_200ns_mhz"] == pytest.approx(expected, abs=0.1)
 
 
 def test_dead_output_never_settles(tmp_path):
-    result = figures(run_script("wakeup.py", write_run(tmp_path, second={"dead": True})))
-    assert result["settle_ns_c7_v1000"] == 1e6
-    assert result["ready_margin_ns_c7_v1000"] == -1e6
-    assert result["final_freq_mhz_c7_v1000"] == -1
-    assert result["final_amp_mv_c7_v1000"] < 1
-    assert result["freq_error_200ns_mhz_c7_v1000"] == 1e6
-    assert result["settle_ns_c0_v600"] < 100
-    assert result["final_freq_mhz_c0_v600"] == pytest.approx(FINAL_MHZ["c0_v600"], abs=0.1)
+    result = figures(run_script("wakeup.py", write_run(tmp_path, dead=True)))
     assert result["settle_ns"] == 1e6
     assert result["ready_margin_ns"] == -1e6
+    assert result["final_freq_mhz"] == -1
+    assert result["final_amp_mv"] < 1
     assert result["freq_error_200ns_mhz"] == 1e6
+
+    # Without a tank to average over, the dip is the lowest TAILBIAS in its window.
+    assert result["kick_mv"] == pytest.approx(0.8, abs=0.005)
+    assert result["tailbias_dip_mv"] == pytest.approx(35, abs=0.01)
+    assert result["tailbias_ripple_mvpp"] == pytest.approx(0, abs=0.01)
 
 
 def test_frequency_error_needs_20_periods():
@@ -355,87 +275,54 @@ def test_late_glitch_never_settles():
     assert wakeup.settle_time(time, outd, rises, freq, amp) is None
 
 
-# SPLIT INTO TWO WAKE-UPS
+# EDGES
 
-def enable_table(core, ready):
-    time = np.arange(0, END, 0.1e-9)
-    columns = {"time": time, "vdd": np.full_like(time, VDD)}
-    for name, edges in (("en_core", core), ("ready", ready)):
-        columns[name] = sum(sign * logic(time, edge)
-                            for sign, edge in zip((1, -1, 1), edges))
-    return wakeup.vcomeas.Table("wakeup.txt", columns)
-
-
-def test_split_boundaries():
-    table = enable_table((225e-9, 600e-9, 840e-9), (475e-9, 550e-9, 1090e-9))
-    first, second = wakeup.split_run(table)
-    assert first.path == "wakeup.txt, wake-up c0_v600"
-    assert second.path == "wakeup.txt, wake-up c7_v1000"
-    assert first["time"][0] == 0
-    assert 548.9e-9 <= first["time"][-1] < 549e-9
-    assert 720e-9 < second["time"][0] < 720.2e-9
-    assert second["time"][-1] == table["time"][-1]
-    assert first["ready"][-1] == VDD and first["en_core"][-1] == VDD
-    assert second["en_core"][0] == 0
-
-
-@pytest.mark.parametrize("core, ready", [
-    ((225e-9, 540e-9, 840e-9), (475e-9, 550e-9, 1090e-9)),
-    ((225e-9, 600e-9, 840e-9), (475e-9, 550e-9, 830e-9)),
-    ((225e-9, 600e-9, 840e-9), (200e-9, 550e-9, 1090e-9)),
-])
-def test_split_out_of_order(core, ready):
-    with pytest.raises(wakeup.MeasurementError, match="wakeup.txt: .* in that order"):
-        wakeup.split_run(enable_table(core, ready))
+@pytest.mark.parametrize("edges, message", [
+    ({"core": (CORE, 400e-9, 420e-9)},
+     "en_core rises at 250.000, 420.000 ns and falls at 400.000 ns, "
+     f"ready rises at 500.000 ns and never falls, {ONE_WAKEUP}"),
+    ({"core": (CORE, 530e-9)},
+     "en_core rises at 250.000 ns and falls at 530.000 ns, "
+     f"ready rises at 500.000 ns and never falls, {ONE_WAKEUP}"),
+    ({"ready": (READY, 540e-9)},
+     "en_core rises at 250.000 ns and never falls, "
+     f"ready rises at 500.000 ns and falls at 540.000 ns, {ONE_WAKEUP}"),
+    ({"ready": ()},
+     "en_core rises at 250.000 ns and never falls, "
+     f"ready never rises, {ONE_WAKEUP}"),
+    ({"core": ()},
+     "en_core never rises, "
+     f"ready rises at 500.000 ns and never falls, {ONE_WAKEUP}"),
+    ({"ready": (200e-9,)}, "ready rises before en_core"),
+], ids=["core_twice", "core_falls", "ready_falls", "ready_never", "core_never", "ready_first"])
+def test_edges(tmp_path, edges, message):
+    assert_fails(run_script("wakeup.py", write_run(tmp_path, **edges)), f"wakeup.txt: {message}")
 
 
 # BAD RUNS
 
-def test_single_wakeup(tmp_path):
-    assert_fails(run_script("wakeup.py", write_run(tmp_path, stop=700e-9)),
-                 "wakeup.txt: en_core rises at 225.000 ns and falls at 600.000 ns, "
-                 "ready rises at 475.000 ns and falls at 550.000 ns, "
-                 "where two wake-ups need exactly two rises of each")
-
-
-def test_ready_never_falls(tmp_path):
-    assert_fails(run_script("wakeup.py", write_run(tmp_path, ready_falls=False)),
-                 "wakeup.txt: en_core rises at 225.000, 840.000 ns and falls at 600.000 ns, "
-                 "ready rises at 475.000 ns and never falls")
-
-
-def test_ready_never_rises(tmp_path):
-    assert_fails(run_script("wakeup.py", write_run(tmp_path, second={"ready": None})),
-                 "ready rises at 475.000 ns and falls at 550.000 ns, where two wake-ups")
+def test_run_too_short(tmp_path):
+    run = write_run(tmp_path, ready=(CORE + 220e-9,), stop=CORE + 240e-9)
+    assert_fails(run_script("wakeup.py", run),
+                 "wakeup.txt: run ends 240.000 ns after en_core, at least 250 ns needed")
 
 
 def test_output_before_enable(tmp_path):
-    # The first 20-period window ends 20 periods after the oscillation starts at 840 ns.
-    result = run_script("wakeup.py",
-                        write_run(tmp_path, second={"amp_tau": 1e-12, "enable": 6e-9}))
-    assert_fails(result, "wakeup.txt, wake-up c7_v1000: outd settled at 843.663 ns, "
-                         "before en_core rose at 846.000 ns")
-
-
-@pytest.mark.parametrize("run, options", [
-    ("c0_v600", {"first": {"ready": 400e-9}, "power_down": 466.001e-9}),
-    ("c7_v1000", {"second": {"ready": 1060e-9}, "stop": 1080e-9}),
-])
-def test_segment_too_short(tmp_path, run, options):
-    assert_fails(run_script("wakeup.py", write_run(tmp_path, **options)),
-                 f"wakeup.txt, wake-up {run}: segment ends 240.000 ns after en_core, "
-                 "at least 250 ns needed")
+    # The first 20-period window ends 20 periods after the oscillation starts at CORE.
+    settled_ns = (CORE + 20 / (FINAL_MHZ * 1e6)) * 1e9
+    result = run_script("wakeup.py", write_run(tmp_path, core=(CORE + 6e-9,), amp_tau=1e-12))
+    assert_fails(result, f"wakeup.txt: outd settled at {settled_ns:.3f} ns, "
+                         "before en_core rose at 256.000 ns")
 
 
 def test_no_kick(tmp_path):
-    # The negative kick at en_core's fall is still in the file.
-    result = run_script("wakeup.py", write_run(tmp_path, kick_floor=0.0, second={"kick_a": 0.0}))
-    assert_fails(result, "wakeup.txt, wake-up c7_v1000: no kick in ikick")
+    result = run_script("wakeup.py", write_run(tmp_path, kick_floor=0.0, kick_a=0.0))
+    assert_fails(result, "wakeup.txt: no kick in ikick")
 
 
 def test_standing_kick_current(tmp_path):
     assert_fails(run_script("wakeup.py", write_run(tmp_path, kick_floor=-60e-6)),
-                 "wake-up c0_v600: ikick is above 1% of its peak")
+                 "wakeup.txt: ikick is above 1% of its peak at the start or end of the run")
 
 
 def test_missing_file(tmp_path):
@@ -453,11 +340,11 @@ def test_missing_column(amplitude_run, tmp_path, column):
                                            ("nan", "value 'nan' is not finite")])
 def test_garbled_field(amplitude_run, tmp_path, text, message):
     run = copy_run(amplitude_run, tmp_path)
-    replace_field(run / "wakeup.txt", "ready", text, line=300000)
-    assert_fails(run_script("wakeup.py", run), f"wakeup.txt:300001: {message}")
+    replace_field(run / "wakeup.txt", "ready", text, line=100000)
+    assert_fails(run_script("wakeup.py", run), f"wakeup.txt:100001: {message}")
 
 
 def test_short_row(amplitude_run, tmp_path):
     run = copy_run(amplitude_run, tmp_path)
-    cut_row(run / "wakeup.txt", line=300000)
-    assert_fails(run_script("wakeup.py", run), "wakeup.txt:300001: 8 fields where the header has 9")
+    cut_row(run / "wakeup.txt", line=100000)
+    assert_fails(run_script("wakeup.py", run), "wakeup.txt:100001: 8 fields where the header has 9")

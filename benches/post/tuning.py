@@ -15,6 +15,9 @@ BAND_LOW_MHZ = 5725.0
 BAND_HIGH_MHZ = 5875.0
 DEAD_MHZ = -1.0
 FAILED_MHZ = -1000.0
+SETTLE_CODE = 0  # run to 30 ns at the band top, where the frequency settles slowest
+EARLY_END_S = 8e-9  # end of every other run, which the deck fixes
+SETTLE_END_S = 25e-9  # the long run must end at least this late
 
 
 def label(name):
@@ -99,9 +102,40 @@ def add_window(figures, points):
     figures.add("dead_points", sum(value is None for value in points.freq.values()), "d")
 
 
+def settle_drift(folder, points):
+    """Frequency at the end of the other runs less the settled one, at the long run's point."""
+    table = vcomeas.read_table(folder / f"tuning_c{SETTLE_CODE}_v{VTUNE_MV[0]}.txt", COLUMNS,
+                               families=(STRESS, FLOOR))
+    time = table["time"]
+    if time[-1] < SETTLE_END_S:
+        raise MeasurementError(
+            f"{table.path}: ends at {time[-1] * 1e9:.3f} ns, where the settling run needs "
+            f"{SETTLE_END_S * 1e9:g} ns")
+    settled = points.freq[SETTLE_CODE, VTUNE_MV[0]]
+    if settled is None:
+        return None
+    where = f"{table.path}: outd before {EARLY_END_S * 1e9:g} ns"
+    try:
+        early = vcomeas.measure_tone(time, table["outd"], EARLY_END_S - vcomeas.WINDOW_S,
+                                     EARLY_END_S)
+    except MeasurementError as error:
+        raise MeasurementError(f"{where}: {error}") from None
+    if early.dead:
+        raise MeasurementError(f"{where}: no oscillation yet, though the run settles later")
+    return early.freq / 1e6 - settled
+
+
 def measure(folder):
     points = collect(folder, "tuning", CODES, VTUNE_MV)
-    freq = points.freq
+    drift = settle_drift(folder, points)
+
+    # The other codes' tops are read at 8 ns, before the varactor gates have
+    # settled, so they are lowered by the drift of the long run.
+    freq = dict(points.freq)
+    for code in CODES:
+        if code != SETTLE_CODE and freq[code, VTUNE_MV[0]] is not None and drift is not None:
+            freq[code, VTUNE_MV[0]] -= drift
+    points.freq = freq
 
     live = [value for value in freq.values() if value is not None]
     dead = len(freq) - len(live)
@@ -126,6 +160,7 @@ def measure(folder):
 
     figures = vcomeas.Figures()
     add_points(figures, points)
+    figures.add("settle_drift_mhz", FAILED_MHZ if drift is None else drift, ".4f")
     figures.add("bracket_mhz", bracket, ".4f")
     figures.add("band_margin_mhz", band_margin, ".4f")
     figures.add("overlap_mhz", overlap, ".4f")

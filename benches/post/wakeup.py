@@ -6,10 +6,8 @@ import numpy as np
 import vcomeas
 from vcomeas import MeasurementError
 
-RUNS = ("c0_v600", "c7_v1000")
 COLUMNS = ("outd", "tankd", "tailbias", "en_core", "ready", "ikick", "vdd")
 MIN_RUN_S = 250e-9  # past en_core, five of the slowest time constants
-READY_GUARD_S = 1e-9
 FINAL_PERIODS = 20
 ERROR_AT_S = 200e-9
 FREQ_TOLERANCE_HZ = 1e6
@@ -42,34 +40,22 @@ def edge_summary(name, rises, falls):
     def times(edges):
         return ", ".join(f"{edge * 1e9:.3f}" for edge in edges) + " ns"
 
-    text = f"{name} rises at {times(rises)}" if len(rises) else f"{name} never rises"
-    return text + (f" and falls at {times(falls)}" if len(falls) else " and never falls")
+    if not len(rises):
+        return f"{name} never rises" + (f" and falls at {times(falls)}" if len(falls) else "")
+    return f"{name} rises at {times(rises)}" + (
+        f" and falls at {times(falls)}" if len(falls) else " and never falls")
 
 
-def split_run(table):
+def check_edges(table):
     core_rises, core_falls = logic_edges(table, "en_core"), logic_edges(table, "en_core", False)
     ready_rises, ready_falls = logic_edges(table, "ready"), logic_edges(table, "ready", False)
-    found = (f"{edge_summary('en_core', core_rises, core_falls)}, "
-             f"{edge_summary('ready', ready_rises, ready_falls)}")
-    if len(core_rises) != 2 or len(ready_rises) != 2 or not len(core_falls) or not len(ready_falls):
+    if len(core_rises) != 1 or len(ready_rises) != 1 or len(core_falls) or len(ready_falls):
         raise MeasurementError(
-            f"{table.path}: {found}, where two wake-ups need exactly two rises of each "
-            "with a fall of each between them")
-    order = [core_rises[0], ready_rises[0], ready_falls[0], core_falls[0], core_rises[1],
-             ready_rises[1]]
-    if np.any(np.diff(order) <= 0):
-        raise MeasurementError(
-            f"{table.path}: {found}, where two wake-ups need en_core and ready to rise, ready "
-            "and en_core to fall, and en_core and ready to rise again, in that order")
-
-    # The first wake-up stops just short of ready's fall, so that its final state is the fully-on
-    # one. The second starts halfway through the off time, after the first tank has rung down
-    # and after the negative kick from en_core's fall.
-    time = table["time"]
-    keeps = (time < ready_falls[0] - READY_GUARD_S, time > (core_falls[0] + core_rises[1]) / 2)
-    return [vcomeas.Table(f"{table.path}, wake-up {run}",
-                          {name: values[keep] for name, values in table.columns.items()})
-            for run, keep in zip(RUNS, keeps)]
+            f"{table.path}: {edge_summary('en_core', core_rises, core_falls)}, "
+            f"{edge_summary('ready', ready_rises, ready_falls)}, where one wake-up needs one "
+            "rise of each and no fall")
+    if ready_rises[0] <= core_rises[0]:
+        raise MeasurementError(f"{table.path}: ready rises before en_core")
 
 
 def final_state(time, outd, rises):
@@ -77,7 +63,7 @@ def final_state(time, outd, rises):
         swing = np.ptp(outd[time >= time[-1] - vcomeas.WINDOW_S])
         if swing < vcomeas.MIN_SWING_V:
             return None, swing / 2
-        raise MeasurementError(f"fewer than {FINAL_PERIODS} periods of outd in the segment")
+        raise MeasurementError(f"fewer than {FINAL_PERIODS} periods of outd in the run")
 
     start, stop = rises[-FINAL_PERIODS - 1], rises[-1]
     swing = np.ptp(outd[(time >= start) & (time <= stop)])
@@ -170,7 +156,7 @@ def measure_run(table):
     t_ready = logic_rise(table, "ready")
     if time[-1] - t_core < MIN_RUN_S:
         raise MeasurementError(
-            f"{label}: segment ends {(time[-1] - t_core) * 1e9:.3f} ns after en_core, "
+            f"{label}: run ends {(time[-1] - t_core) * 1e9:.3f} ns after en_core, "
             f"at least {MIN_RUN_S * 1e9:g} ns needed")
 
     # SETTLING
@@ -197,7 +183,7 @@ def measure_run(table):
     if kick[0] == 0 or kick[-1] == len(time) - 1:
         raise MeasurementError(
             f"{label}: ikick is above {KICK_FRACTION:.0%} of its peak at the start or "
-            "end of the segment, so the kick cannot be told apart")
+            "end of the run, so the kick cannot be told apart")
     during = (time >= time[kick[0]]) & (time <= time[kick[-1]] + KICK_TAIL_S)
     kick_v = abs(table["tankd"][during]).max()
 
@@ -228,23 +214,10 @@ def measure_run(table):
 
 def measure(folder):
     table = vcomeas.read_table(folder / "wakeup.txt", COLUMNS)
-    results = [measure_run(segment) for segment in split_run(table)]
-
+    check_edges(table)
     figures = vcomeas.Figures()
-    for run, result in zip(RUNS, results):
-        for name, value in result.items():
-            figures.add(f"{name}_{run}", value, FORMS[name])
-
-    # WORST RUN
-    def worst(name, choose, **options):
-        figures.add(name, choose((result[name] for result in results), **options), FORMS[name])
-
-    worst("settle_ns", max)
-    worst("ready_margin_ns", min)
-    worst("kick_mv", max)
-    worst("tailbias_dip_mv", max)
-    worst("tailbias_ripple_mvpp", max)
-    worst("freq_error_200ns_mhz", max, key=abs)
+    for name, value in measure_run(table).items():
+        figures.add(name, value, FORMS[name])
     return figures
 
 

@@ -1,0 +1,99 @@
+Quiet tail bias
+===============
+
+The tail's bias is filtered at 16 kHz, on a node that only cap_cmim and the
+input of a buffer load, and the buffer drives the tail's gates. The noise on
+TAILBIAS at 1 MHz fell from 116 to 6.2 nV/rtHz at tt, and the phase-noise
+estimate at 1 MHz from -80.9 to about -104 dBc/Hz at every corner. The wake-up
+and the swing window hold, with the core enabled one cycle later than before.
+
+Design
+------
+
+- **Reference.** The code-weighted copies of the PTAT current (23 to 30 units)
+  feed one tail unit, as before, but the unit is no longer a diode. A helper
+  OTA drives its gate REFG from its drain REF, so REFG is the tail unit's VGS
+  at the reference current and REF sits one OTA offset away from it.
+- **Filter.** REF reaches the filtered node FILT through 2 MOhm of rhigh, with
+  5 pF of cap_cmim. FILT carries nothing but the cap and the buffer's input,
+  whose gate leaks tens of pA, so the resistor carries no DC. The tail's own
+  gates leak 17.4 nA at fast_hot, which across a filter resistor of even
+  50 kOhm would leave about 1 mV, and 35 mV across this one.
+- **Buffer.** An OTA of the helper's densities and levels drives TAILBIAS from
+  FILT as a unity-gain follower. It supplies the tail's gate leakage and takes
+  the en_core dip back in a few ns. It adds the helper's offset back, so
+  TAILBIAS equals REFG to within 0.2 mV at every corner, and neither OTA's
+  offset nor its movement with VDD reaches the tail.
+- **Precharge.** While bias_fast is high and en_core low, FILT is charged from
+  REFG through a 20 um transmission gate, which brings TAILBIAS up with the
+  reference. Once en_core is high, FILT is joined to REF instead, and the
+  helper loop pulls it to REF's level within about 35 ns. bias_fast falls eight
+  cycles after en_core (six after en_buf, two before ready), when FILT is
+  within 0.1 mV of REF, so the release leaves no DC across the resistor. The
+  fine switch is 8 um: at 20 um its charge injection moved TAILBIAS by 0.65 mV
+  at fast_hot.
+- **Sequencer.** The bias takes up to 123 ns to settle at slow_cold, against
+  119 ns at slow_hot before, so en_core now follows en_bias by six cycles
+  instead of five. Ready rises ten cycles after en_core, as before.
+- **Power-down.** Both OTAs' PMOS loads sit under a thick-oxide header. The
+  loads are wide for drain room at slow_hot, and without the headers they leak
+  3.4 uA at fast_hot.
+- **Inputs.** Every logic pin that reaches a PMOS gate enters through an
+  inverter with a thick-oxide PMOS, which draws 2 nA at VSG 0.24 V where a
+  thin-oxide one draws 0.6 uA (ff, 85 C). A second inverter gives the
+  VDD-level signal, and the band code reaches the core as CODE0 to CODE2 at
+  VDD level, so the band switches' gate drive does not follow the logic supply.
+
+The bias draws 0.44 mA more than before at tt (two OTAs at 200 uA each and the
+phase logic).
+
+Candidates
+----------
+
+Each candidate was built in the bias block and run with the drawn core's
+extraction, mostly at the operating point of code 4, Vtune 0.2 V, where the
+phase noise is worst. TAILBIAS noise is the `.noise` output at 1 MHz. These
+were ngspice runs made while designing, whose outputs were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Candidate
+     - Figures
+     - Outcome
+   * - Release one: 6.5 kOhm and 2 pF, bypassed while bias_fast is high
+     - 116, 94 and 144 nV/rtHz at tt, slow_cold and fast_hot. Of it, the PTAT loop's amplifier 43 %, its mirror 31 %, its resistor 10 %.
+     - The reference point.
+   * - Reference of seven tail units at seven times the current, 16 pF and 133 kOhm (60 kHz), bypass across the resistor
+     - 7.3, 4.0 and 14.2 nV/rtHz. The tail's gates leak 17.4 nA at fast_hot and 2.5 nA at tt, 1.8 mV and 0.36 mV across the resistor, which appear only after the release: about 2 MHz of drift over tens of us at fast_hot. The seven-fold copies on the PTAT loop's output slowed it: TAILBIAS was 28 mV short 100 ns after en_bias.
+     - Rejected. A 30 pF, 53 kOhm filter leaves 0.9 mV by the same leakage.
+   * - Extra reference units switched in only while bias_fast is high
+     - Not run. The extra units would match the reference to a few mV, and that offset would be left on the filter at the release.
+     - Rejected by estimate.
+   * - Four-unit reference, 470 kOhm and 10 pF, one OTA follower to the tail
+     - 9.4 nV/rtHz with 100 uA in the OTA, 6.0 with 200 uA. Systematic offset -8.8 to +3.3 mV over the corners, and TAILBIAS moved 44 to 77 mV/V with VDD (release one: -7 to +0.4 mV/V), about 25 to 40 MHz/V of pushing.
+     - Rejected. The helper below cancels both.
+   * - Thick-oxide PMOS mirror whose gate line is filtered
+     - The thick-oxide PMOS needs 0.83 to 0.99 V of VSG at 100 uA even at W/L 200 to 400; its diode node fell to 0.08 V at 1.2 V.
+     - Rejected.
+   * - PMOS source follower to the tail, a matched follower in the reference
+     - The reference unit's drain sat one VSG under its gate, 0.23 to 0.46 V, and the tail current rose by 11 %.
+     - Rejected.
+   * - Helper OTA, filter on the drain, matched OTA buffer (chosen)
+     - 6.2, 5.0, 7.9 and 7.0 nV/rtHz at tt, slow_cold, fast_hot and slow_hot. TAILBIAS moves -4.4 to +8.3 mV/V with VDD. TAILBIAS equals REFG to 0.2 mV.
+     - Taken.
+
+Results
+-------
+
+Every figure below is from ``signoff run signoff/vco.toml`` on the extracted
+core, on the sources of the commit that last changed this note.
+
+RESULTS_TABLE
+
+The dynamic check (``make tone``) puts a 1 mV tone at 10 MHz in series with
+TAILBIAS at tt, code 4, and reads the frequency deviation from 300 ns of
+settled oscillation.
+
+TONE_TABLE
