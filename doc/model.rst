@@ -101,10 +101,14 @@ Parameters
    * - tank_q, start_margin
      - 1
      - AC of the start-up bench's circuit at code 4, Vtune 0.6 V
-   * - tau_bias_ns, tau_filter_ns, tau_gate_ns
+   * - tau_bias_ns, tau_gate_ns
      - ns
      - a quiet transient with the core off: en_bias with bias_fast, bias_fast
        released, and a 10 mV step of Vtune that kicks the gates
+   * - tau_filter_ns
+     - ns
+     - an AC run of the tail filter, from its -3 dB corner, since its 10 to 20 us
+       time constant does not fit in the quiet transient
    * - idd_off, idd_bias, idd_buffer
      - A
      - the same transient, powered down, bias alone and buffer added
@@ -128,7 +132,9 @@ a time as the machine has cores, on one thread each, fits the parameters, writes
 VDD 1.14 and 1.26 V. The model's frequency is counted from its output edges.
 Transistor runs at the same points give ``freq_error_pct``, the largest error
 of either sign. Every frequency is read from 4.2 ns of transient after 2.8 ns
-of settling at a 2 ps step.
+of settling at a 2 ps step. At Vtune 0.2 V and fast_hot that read sits about
+11 MHz above the settled frequency (``make tuning-long``), which the model
+therefore carries too.
 
 The bench also prints the phase-noise estimate of the stretch row
 (``model/phase_noise.py``). It is Leeson's expression with a noise factor
@@ -138,12 +144,16 @@ point and the tank's Q, plus four FM paths, each printed: the noise on
 TAILBIAS and the tail's own low-frequency noise through the measured
 conversion of tail current to frequency, the gate returns through Kv, and the
 VOFF and VON string and the bank returns through the measured conversion of
-VOFF to frequency. Kv is taken from the transistor points beside the
+VOFF to frequency. The conversions of tail current grow for about 50 ns after
+start-up, as the varactor gates settle to the swing, so they come from runs
+read after 40 ns at a 4 ps step, whose frequency error is common to both runs
+of each difference. The string's path stays about 10 dB under the total, and
+its conversion comes from the short runs. Kv is taken from the transistor points beside the
 estimate's Vtune, not from the fitted curve, because a fit that cannot follow
 the circuit (as under the planted bank fault) can leave that curve flat. It is an estimate, since ngspice has no periodic noise
 analysis. The check that the kit's poly resistors make their thermal noise in
 ``.noise`` runs each time, and every noise deck uses Sparse 1.3 (KLU stops
-``.noise``).
+``.noise``), while the transient decks use KLU.
 
 ``make model-params`` copies the four parameter files of the last
 ``signoff run signoff/vco.toml`` into ``model/params/``. The sequencer's

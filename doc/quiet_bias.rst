@@ -37,7 +37,10 @@ Design
   instead of five. Ready rises ten cycles after en_core, as before.
 - **Power-down.** Both OTAs' PMOS loads sit under a thick-oxide header. The
   loads are wide for drain room at slow_hot, and without the headers they leak
-  3.4 uA at fast_hot.
+  3.4 uA at fast_hot. The headers' gates are wide, so a VDD-level inverter
+  (EN_OFF) drives them and the clamps. Driven from the input stage instead,
+  they turned off over 60 to 90 ns while the clamps already pulled the OTAs'
+  nodes down, and the bias drew 3 to 6 mA through that time.
 - **Inputs.** Every logic pin that reaches a PMOS gate enters through an
   inverter with a thick-oxide PMOS, which draws 2 nA at VSG 0.24 V where a
   thin-oxide one draws 0.6 uA (ff, 85 C). A second inverter gives the
@@ -81,8 +84,34 @@ were ngspice runs made while designing, whose outputs were not kept.
      - The reference unit's drain sat one VSG under its gate, 0.23 to 0.46 V, and the tail current rose by 11 %.
      - Rejected.
    * - Helper OTA, filter on the drain, matched OTA buffer (chosen)
-     - 6.2, 5.0, 7.9 and 7.0 nV/rtHz at tt, slow_cold, fast_hot and slow_hot. TAILBIAS moves -4.4 to +8.3 mV/V with VDD. TAILBIAS equals REFG to 0.2 mV.
+     - 6.2, 5.0, 7.9 and 7.0 nV/rtHz at tt, slow_cold, fast_hot and slow_hot. TAILBIAS equals REFG to 0.2 mV. With IBIAS's source on the same supply, TAILBIAS moves 7.7 to 30.2 mV/V with VDD, against 5.7 to 22.9 mV/V in release one by the same decks.
      - Taken.
+
+Costs and limits
+----------------
+
+These come from decks of the bias with the drawn core at the corners, at slow
+MOS with bcs passives and over mismatch, run while the design was reviewed.
+Their outputs were not kept.
+
+- **Coarse precharge.** FILT is charged from REFG, so at en_core TAILBIAS is
+  one helper offset from its final value, up to 26 mV at slow MOS with bcs
+  passives and code 7 (13 to 19 mV at slow_hot, 10 to 14 mV at fast_hot). The
+  fine phase removes it with 30 to 45 ns. At slow_hot this costs about 10 ns of
+  wake-up, against a deck with the offset taken out (114.6 against 104.0 ns).
+  Precharging from REF instead left TAILBIAS no closer 20 ns after en_core,
+  where the en_core dip dominates.
+- **Offsets.** The helper's offset is 14 to 35 mV at 1.08 V, and REF sits 22 to
+  35 mV above REFG at the slow corners. At slow MOS with bcs passives and code
+  7 the helper's DC loop gain is -0.8 dB and the tail current is 3.3 % low.
+  Mismatch gives the two OTAs together a random offset of 0.81 to 0.89 mV
+  (sigma) on TAILBIAS, about 1 MHz at Vtune 0.2 V.
+- **Supply.** TAILBIAS moves 7.7 to 30.2 mV/V with VDD when IBIAS's source
+  shares the supply, against 5.7 to 22.9 mV/V in release one. The pushing rows
+  hold it.
+- **Stability.** The helper loop's phase margin is at least 44 degrees in the
+  coarse phase, 96 to 117 degrees in the fine phase and 78 degrees once
+  released. The buffer's is 77 to 90 degrees.
 
 Results
 -------

@@ -14,10 +14,11 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. The core 
    +--+--------+---------+---------+--+
       |        |         |         |
    vco_core: cross pair  varactor  band bank         buffer (source followers) --> OUTP/OUTN --> mixer load
-      |   self-cascode   pair      B2 B1 B0           ^ BUFBIAS, EN_BUF
+      |   self-cascode   pair      CODE2..0           ^ BUFBIAS, EN_BUF
       |   tail, EN_CORE  VTUNE     VOFF VON            |
-   TAILBIAS, VOFF, VON <-- bias (PTAT loop, code weighting, filter, bypass, power-down switches)
-                                 ^ IBIAS, EN_BIAS, BIAS_FAST, B2 B1 B0
+   TAILBIAS, VOFF, VON, CODE2..0 <-- bias (PTAT loop, code weighting, helper OTA, 16 kHz filter,
+                                           buffer OTA, power-down headers and clamps)
+                                 ^ IBIAS, EN_BIAS, BIAS_FAST, EN_CORE, B2 B1 B0 (logic level)
    CLK_REF, WAKE --> vco_sequencer (SystemVerilog) --> EN_BIAS, BIAS_FAST, EN_CORE, EN_BUF, READY
 
    chip simulations: vco_model (real-number SystemVerilog, parameters fitted per corner by the model bench)
@@ -33,11 +34,19 @@ Every block is a hand-written ngspice subcircuit on the kit's devices. The core 
 | `varactor_pair` | `ip/varactor_pair.spice` | PMOS inversion-mode varactors, AC-coupled through 1.35 pF, gates returned to VSS through 7 kOhm of rppd |
 | `band_bank` | `ip/band_bank.spice` | binary units (1, 2, 4) of a floating 40 um switch between two 38 fF caps, returned to VON when on and to VOFF when off |
 | `buffer` | `ip/buffer.spice` | NMOS source followers with 1.5 mA switched sinks |
-| `bias` | `ip/bias.spice` | PTAT tail reference (a loop biased and started from IBIAS) weighted by the band code, VOFF and VON from a PTAT string, 6.5 kOhm and 2 pF tail filter with a BIAS_FAST bypass, power-down clamps |
+| `bias` | `ip/bias.spice` | PTAT tail reference (a loop biased and started from IBIAS) weighted by the band code, VOFF and VON from a PTAT string, a helper OTA on the reference unit, a 2 MOhm and 5 pF tail filter precharged while BIAS_FAST is high, a matched OTA buffer to TAILBIAS, thick-oxide inputs for the logic pins with VDD-level copies (the band code goes to the core as CODE0 to CODE2), power-down headers and clamps (`doc/quiet_bias.rst`) |
 | `vco_sequencer` | `rtl/vco_sequencer.sv` | wake-up and power-down sequencer |
 | `vco_model` | `model/vco_model.sv` | real-number model of `vco` for the chip's simulations, with a parameter file for each corner in `model/params/` |
 
 The drawn core, its wiring estimate and its extracted capacitance are described in `doc/layout.rst`. The tank amplitude is held by the tail current. The current rises with temperature as the strips' loss does and with the band code as the line's loss at lower frequency does, and it does not follow VDD, so every thin-oxide device stays under 1.5 V at every corner and crossing. The choice and its figures are in `doc/swing_window.rst`.
+
+## Departures from the specification's words
+
+Three parts of the circuit depart from the words of the specification. None eases a limit.
+
+- **The tail is a self-cascode.** The specification names a plain NMOS tail. The tail is two NMOS on one bias line, 280/0.5 um over 140/1 um. With a plain tail and a mirrored bias the pushing reached 108.6 MHz/V at slow_hot through the tail's VDS and the reference (design review, case 17), over the specification's 100 MHz/V. A plain 0.5 um tail changes its current by 34 %/V with its VDS, which follows VDD, and the self-cascode by 11 to 14 %/V, with no cascode bias line and none of the compliance that slow_cold lacks (`doc/swing_window.rst`). It costs a second device of 140/1 um and some of the tail's drain room.
+- **The bias is a PTAT loop weighted by the band code, not a mirror of IBIAS.** The specification names an RC-filtered bias mirror. A mirror of IBIAS moved the tail current 15 %/V with the bench reference and left the swing to the tank loss, which spreads 2:1 over the corners: the devices reached 1.58 V at fast_cold, while a tail small enough there left slow_hot a start-up margin of 1.9 to 2.1 (cases 16 and 18). The PTAT loop follows the strips' loss over temperature, and the code weighting levels the swing across codes. It costs a loop, its start-up and its noise, which the second release filters at 16 kHz behind a buffer (`doc/quiet_bias.rst`). IBIAS still biases the loop's amplifier, the start-up and the buffer sinks.
+- **The logic inputs and the power-down headers are thick-oxide.** The specification's first step runs the whole circuit on sg13_lv devices. A thin-oxide PMOS inverter driven from a logic supply 0.24 V under VDD draws about 0.6 uA at ff and 85 C, so the six code inverters alone took the powered-down current to 3.97 uA. Each logic pin therefore enters through an sg13_hv_pmos inverter (2 nA there), and the two OTAs' wide loads sit under sg13_hv_pmos headers. They cost a slower input stage, for which a VDD-level inverter drives the headers.
 
 ## Results
 
@@ -98,7 +107,7 @@ The crossings that the specification's ranges allow (fast_cold, fast and hot at 
 
 ## Usage
 
-The project needs ngspice 45 with the d_cosim Icarus shim, Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `make figures`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the klayout module (and matplotlib for `make figures`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make            # tuning sweep at tt, prints the table

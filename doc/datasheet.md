@@ -16,15 +16,19 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | macro supply. The line's shorted end is the supply feed, decoupled by 12 pF inside the macro |
-| VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, against VSS. The frequency falls as Vtune rises |
-| B0, B1, B2 | logic input | VDD | band code, binary-weighted, static while running |
+| VTUNE | analog input | 0.2 to 1.0 V, source at most 4 kOhm | tuning voltage, against VSS. The frequency falls as Vtune rises |
+| B0, B1, B2 | logic input | vdd_logic | band code, binary-weighted, static while running |
 | IBIAS | current input | 50 uA | bias reference from the chip, sunk into the macro |
-| EN_BIAS, BIAS_FAST, EN_CORE, EN_BUF | logic input | VDD | enables, driven by the sequencer |
+| EN_BIAS, BIAS_FAST, EN_CORE, EN_BUF | logic input | vdd_logic | enables, driven by the sequencer |
 | OUTP, OUTN | analog output | | differential output into the mixer |
 | clk_ref | logic input (sequencer) | vdd_logic | 40 MHz reference |
 | rst_n | logic input (sequencer) | vdd_logic | asynchronous reset, active low |
 | wake | logic input (sequencer) | vdd_logic | synchronised in two flops |
 | ready | logic output (sequencer) | vdd_logic | output settled |
+
+The logic pins are driven from the chip's logic supply, vdd_logic. Every bench drives them so, and the runs cover vdd_logic from 1.08 V with VDD at 1.32 V to 1.32 V with VDD at 1.08 V. Each pin that reaches a PMOS gate enters the bias block through an inverter with a thick-oxide PMOS, which stays off with its input 0.24 V under VDD, and the band code reaches the core at VDD level. EN_BUF and EN_CORE also drive NMOS gates in the buffer and the core, whose drive follows the logic level.
+
+VTUNE's source must be at most 4 kOhm. As the tank rings up at wake-up the varactors' mean charge moves, and VTUNE recovers through its source. At slow_cold, code 0, Vtune 0.6 V, the output settled 98, 109 and 127 ns after en_core behind 1, 4 and 6 kOhm (single wake-ups, run while designing). The wake-up bench drives VTUNE through 4 kOhm.
 
 ## Frequency and tuning (extracted)
 
@@ -71,10 +75,10 @@ The sequencer counts clk_ref cycles from the synchronised wake:
 
 | Step | Cycles | Condition |
 |---|---|---|
-| en_bias and bias_fast rise | after the synchroniser | the bypass charges the bias filter |
-| en_core rises | 5 after en_bias | TAILBIAS within 0.5 % of final |
+| en_bias and bias_fast rise | after the synchroniser | the bias filter is precharged from the reference |
+| en_core rises | 6 after en_bias | TAILBIAS within 0.5 % of final, with a cycle to spare |
 | en_buf rises | 2 after en_core | |
-| bias_fast falls | 2 after en_buf | |
+| bias_fast falls | 6 after en_buf | the filter holds the reference to 0.1 mV |
 | ready rises | 8 after en_buf | 250 ns after en_core |
 | power-down | one a cycle | ready, en_buf, en_core, en_bias fall in that order on wake low; rst_n clears all at once |
 
