@@ -75,10 +75,12 @@ crossings: extracted
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst
 
 # TONE CHECK, OUTSIDE CI
-# A 1 mV tone at 10 MHz in series with TAILBIAS at tt, code 4: the dynamic conversion
-# that the phase-noise estimate's static one must match within 3 dB.
+# A 1 mV tone at 10 MHz in series with TAILBIAS at tt, code 4, one Vtune a run:
+# the dynamic conversion that the phase-noise estimate's static one must match
+# within 3 dB.
 tone: extracted
-	$(SIGNOFF) sim --samples 0 --out build/tone --corner tt signoff/vco.toml tone
+	$(SIGNOFF) sim -j 3 --samples 0 --out build/tone --corner tt \
+	  --at vtune_mv=200,600,1000 signoff/vco.toml tone
 
 # LONG TUNING RUN AND WAKE-UP SWEEP, OUTSIDE CI
 # The tuning bench's worst point run to 60 ns against its 8 ns read, and the

@@ -54,17 +54,15 @@ Ikick 0 outp pwl(0 0 20p 2m 120p 2m 140p 0)
 Boutd outd 0 v=v(outp)-v(outn)
 .save outd
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * A 4 ps step reads every frequency about 10 MHz low, which is common to the
-* whole run, so the tone's deviation is unaffected.
-foreach mv 200 600 1000
-  alterparam vtune_mv = $mv
-  reset
-  tran 4p 360n 60n 4p
-  set name = tone_v{$mv}.txt
-  wrdata $name outd
-end
+* whole run, so the tone's deviation is unaffected. One Vtune a run, so that the
+* points run side by side.
+tran 4p 360n 60n 4p
+wrdata tone.txt outd
 .endc

@@ -402,7 +402,7 @@ says, and the rest is stated in the note "Quiet tail bias".
      - At power-down the supply drew 2.9 to 5.8 mA for 58 to 92 ns: EN_BIAS_N, from the thick-oxide input inverter, turned the two wide headers off slowly while the clamps already pulled the OTAs' nodes down.
      - serious
      - A VDD-level inverter (EN_OFF) drives the headers and the clamps. The supply falls under 70 uA within 5 ns of en_bias at tt, slow_cold, slow_hot and fast_hot, code 7.
-     - A deck of the bias with the core through the power-down, run while designing; row powerdown_current for the end state.
+     - Row bias_powerdown (the release bench powers down at its end and bounds the bias's mean current over the next 100 ns at 10 % of its running current), with the planted fault headers_slow_off; row powerdown_current for the end state.
    * - 58
      - The coarse precharge copies REFG, so TAILBIAS starts one helper offset from its final value at en_core (up to 26 mV at slow MOS with bcs passives, code 7), which the fine phase removes with 30 to 45 ns.
      - minor

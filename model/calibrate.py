@@ -37,7 +37,12 @@ KICK_V = 1e-3  # the specification's largest imbalance at en_core
 SETTLE_S = 2.8e-9
 WINDOW_S = 4.2e-9
 RUN_S = 7.1e-9
-STEP_PS = 2
+
+# A 4 ps step, with the trapezoidal rule's frequency error taken out (below).
+# At tt, on twelve calibration points, the corrected reads sit 0.4 to 1.4 MHz
+# under those of a 2 ps step corrected the same way, and the runs take half
+# the time.
+STEP_PS = 4
 
 # The conversions of the phase-noise estimate keep growing for about 50 ns
 # after start-up, while the varactor gates settle to the swing (three of their
@@ -51,6 +56,16 @@ NOISE_STEP_PS = 4
 
 class BenchError(Exception):
     pass
+
+
+def trapezoid_corrected(freq, step_ps):
+    """The frequency that a tank makes, from the one read off a fixed-step trapezoidal run.
+
+    The trapezoidal rule maps an oscillation at f to one at atan(pi f h) / (pi h) for a step
+    h, about 10 MHz low at 5.8 GHz and 4 ps, so the tank's own is tan(pi f h) / (pi h).
+    """
+    h = step_ps * 1e-12
+    return float(np.tan(np.pi * freq * h) / (np.pi * h))
 
 
 # TRANSISTOR RUNS
@@ -99,7 +114,7 @@ def run_points(folder, env, name, points, run_s=RUN_S, settle_s=SETTLE_S, step_p
             raise BenchError(f"{table.path}: no oscillation in the window")
         measured.append({
             "code": code, "tune": tune, "supply": supply, "tail": tail, "string": string,
-            "freq": out.freq, "out_pp": out.swing, "tank_pp": tank_tone.swing,
+            "freq": trapezoid_corrected(out.freq, step_ps), "out_pp": out.swing, "tank_pp": tank_tone.swing,
             "tank_peak": tank_tone.swing / 4.0,
             "idd": vcomeas.final_mean(table["time"], table["idd"], WINDOW_S),
             "voff": vcomeas.final_mean(table["time"], table["voff_pin"], WINDOW_S),

@@ -115,6 +115,21 @@ def test_parameters_must_be_finite(tmp_path):
 
 # MEASUREMENTS
 
+def test_trapezoid_correction_undoes_the_rules_phase_lag():
+    # A fixed-step trapezoidal run of an LC tank at f oscillates at atan(pi f h) / (pi h).
+    h = 4e-12
+    for true in (5.5e9, 5.8e9, 6.1e9):
+        read = np.arctan(np.pi * true * h) / (np.pi * h)
+        assert 8e6 < true - read < 13e6
+        assert calibrate.trapezoid_corrected(read, 4) == pytest.approx(true, rel=1e-12)
+
+
+def test_trapezoid_correction_shrinks_with_the_step():
+    low = calibrate.trapezoid_corrected(5.8e9, 2) - 5.8e9
+    high = calibrate.trapezoid_corrected(5.8e9, 4) - 5.8e9
+    assert high / low == pytest.approx(4.0, rel=0.01)
+
+
 def test_settling_time_of_an_exponential():
     t = np.arange(0, 200e-9, 0.1e-9)
     x = np.where(t < 50e-9, 0.0, 0.7 * (1 - np.exp(-(t - 50e-9) / 20e-9)))

@@ -6,7 +6,6 @@ import numpy as np
 import vcomeas
 from vcomeas import MeasurementError
 
-VTUNE_MV = (200, 600, 1000)
 TONE_HZ = 10e6
 TONE_MV = 1.0
 MIN_TONE_PERIODS = 2
@@ -34,15 +33,14 @@ def deviation(edges, tone_hz=TONE_HZ):
 
 def measure(folder):
     figures = vcomeas.Figures()
-    for mv in VTUNE_MV:
-        table = vcomeas.read_table(folder / f"tone_v{mv}.txt", ("outd",))
-        edges = vcomeas.crossings(table["time"], table["outd"])
-        try:
-            peak = deviation(edges)
-        except MeasurementError as error:
-            raise MeasurementError(f"{table.path}: {error}") from None
-        figures.add(f"tone_deviation_v{mv}_mhz", peak / 1e6, ".4f")
-        figures.add(f"tone_conversion_v{mv}_mhz_per_mv", peak / 1e6 / TONE_MV, ".4f")
+    table = vcomeas.read_table(folder / "tone.txt", ("outd",))
+    edges = vcomeas.crossings(table["time"], table["outd"])
+    try:
+        peak = deviation(edges)
+    except MeasurementError as error:
+        raise MeasurementError(f"{table.path}: {error}") from None
+    figures.add("tone_deviation_mhz", peak / 1e6, ".4f")
+    figures.add("tone_conversion_mhz_per_mv", peak / 1e6 / TONE_MV, ".4f")
     return figures
 
 
