@@ -5,15 +5,17 @@ wake-up from power-down at one band code and Vtune, with the sequencer's edges
 .include supply_feed.spice
 
 .param vdd_logic=1.2 kick_charge=16f vtune_ohm=4k
-.param code=0 vtune_mv=200
+* Code 0 at Vtune 0.3 V settles slowest in a sweep over code and Vtune at the
+* slow corners (note "Wake-up points"); the band's bottom runs by parameter.
+.param code=0 vtune_mv=300
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * SEQUENCER TIMING
 * The sequencer's edges on its 40 MHz reference from en_bias, with the counts
 * of rtl/vco_sequencer.sv (a test holds the two equal). With fixed edges the
 * run takes two thirds of the CPU time of one with the sequencer in Icarus
-* through d_cosim, and at slow_cold it settled 1.2 ns later (124.6 against
-* 123.4 ns). The run ends 300 ns after en_core.
+* through d_cosim, and at slow_cold, code 0, Vtune 0.2 V it settled 1.2 ns
+* later (124.6 against 123.4 ns). The run ends 300 ns after en_core.
 .param core_cycles=6 buffer_cycles=2 fast_hold_cycles=6 ready_cycles=8
 .param t_bias=20n period=25n edge=50p
 * signoff sees only the first word after '=' when it checks that a swept

@@ -21,73 +21,85 @@ held to its limit at every crossing.
      - Value at each crossing
    * - oscillates_typical
      - at least 0 MHz
-     - fast_cold: 214.8289 (met); fast_hot_low: 189.9644 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
+     - fast_cold: 210.5285 (met); fast_hot_low: 186.9547 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 186.2458 (met)
    * - oscillates
      - at least 0 MHz
-     - fast_cold: 214.8289 (met); fast_hot_low: 189.9644 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
+     - fast_cold: 210.5285 (met); fast_hot_low: 186.9547 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 186.2458 (met)
    * - band_coverage
      - at least 0 MHz
-     - fast_cold: 97.9745 (met); fast_hot_low: 70.6460 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
+     - fast_cold: 94.4693 (met); fast_hot_low: 67.9878 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 63.8818 (met)
    * - band_coverage_mismatch
      - at least 0 MHz
-     - fast_cold: 97.9745 (met); fast_hot_low: 70.6460 (met); slow_bcs: 82.8395 (met); fast_wcs: 88.4655 (met)
+     - fast_cold: 94.4693 (met); fast_hot_low: 67.9878 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 63.8818 (met)
    * - code_overlap
      - at least 0 MHz
-     - fast_cold: 308.6783 (met); fast_hot_low: 279.2019 (met); slow_bcs: 306.6291 (met); fast_wcs: 312.0262 (met)
+     - fast_cold: 298.8600 (met); fast_hot_low: 269.3780 (met); slow_bcs: 306.3489 (met); fast_wcs: 305.5787 (met); fast_hot_logic_low: 266.0235 (met)
    * - output_swing
      - at least 400 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1605.24 (met); fast_hot_low: 1301.19 (met); slow_bcs: 1224.85 (met); fast_wcs: 1363.85 (met); fast_hot_logic_low: 1412.39 (met)
    * - output_swing_target
      - at least 500 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1605.24 (met); fast_hot_low: 1301.19 (met); slow_bcs: 1224.85 (met); fast_wcs: 1363.85 (met); fast_hot_logic_low: 1412.39 (met)
    * - startup_margin
      - at least 2
-     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
+     - fast_cold: 5.4735 (met); fast_hot_low: 3.6944 (met); slow_bcs: 3.6885 (met); fast_wcs: 4.4095 (met); fast_hot_logic_low: 3.7012 (met)
    * - startup_margin_mismatch
      - at least 2
-     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
+     - fast_cold: 5.4735 (met); fast_hot_low: 3.6944 (met); slow_bcs: 3.6885 (met); fast_wcs: 4.4095 (met); fast_hot_logic_low: 3.7012 (met)
    * - startup_target
      - at least 2.5
-     - fast_cold: 5.4665 (met); fast_hot_low: 3.6950 (met); slow_bcs: 3.7092 (met); fast_wcs: 4.4029 (met)
+     - fast_cold: 5.4735 (met); fast_hot_low: 3.6944 (met); slow_bcs: 3.6885 (met); fast_wcs: 4.4095 (met); fast_hot_logic_low: 3.7012 (met)
    * - wakeup_time
      - at most 200 ns
-     - logic_low: 94.783 (met); logic_high: 91.659 (met)
+     - logic_low: 92.216 (met); logic_high: 100.551 (met)
+   * - wakeup_time_bottom
+     - at most 200 ns
+     - logic_low: 92.216 (met); logic_high: 100.551 (met)
    * - powerdown_current
      - at most 1 uA
-     - fast_cold: 0.0106 (met); fast_hot_low: 0.3135 (met); slow_bcs: 0.0100 (met); fast_wcs: 0.0106 (met)
+     - fast_cold: 0.0518 (met); fast_hot_low: 0.3811 (met); slow_bcs: 0.0194 (met); fast_wcs: 0.0518 (met); fast_hot_logic_low: 0.4832 (met)
+   * - crossing_powerdown_current
+     - at most 1 uA
+     - fast_cold: 0.0518 (met); fast_hot_low: 0.3811 (met); slow_bcs: 0.0194 (met); fast_wcs: 0.0518 (met); fast_hot_logic_low: 0.4832 (met)
    * - supply_power
      - at most 12 mW
-     - fast_cold: 9.7175 (met); fast_hot_low: 9.1478 (met); slow_bcs: 8.3762 (met); fast_wcs: 8.8188 (met)
+     - fast_cold: 10.2607 (met); fast_hot_low: 9.5956 (met); slow_bcs: 8.5169 (met); fast_wcs: 9.3117 (met); fast_hot_logic_low: 12.4574 (missed)
    * - ready_after_settle
      - at least 0 ns
-     - logic_low: 154.531 (met); logic_high: 158.102 (met)
+     - logic_low: 156.962 (met); logic_high: 149.131 (met)
+   * - ready_after_settle_bottom
+     - at least 0 ns
+     - logic_low: 156.962 (met); logic_high: 149.131 (met)
    * - device_stress
      - at most 1.5 V
-     - fast_cold: 1.3955 (met); fast_hot_low: 1.3026 (met); slow_bcs: 1.3222 (met); fast_wcs: 1.3189 (met)
+     - fast_cold: 1.3863 (met); fast_hot_low: 1.2998 (met); slow_bcs: 1.3118 (met); fast_wcs: 1.3153 (met); fast_hot_logic_low: 1.3152 (met)
    * - switch_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0230 (met); fast_hot_low: 0.0701 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0080 (met)
+     - fast_cold: -0.0202 (met); fast_hot_low: 0.0716 (met); slow_bcs: 0.0951 (met); fast_wcs: 0.0126 (met); fast_hot_logic_low: 0.0678 (met)
    * - feed_ripple
      - at most 20 mV
-     - fast_cold: 7.248 (met); fast_hot_low: 5.720 (met); slow_bcs: 6.187 (met); fast_wcs: 6.738 (met)
+     - fast_cold: 5.153 (met); fast_hot_low: 4.407 (met); slow_bcs: 5.489 (met); fast_wcs: 5.211 (met); fast_hot_logic_low: 4.315 (met)
    * - crossing_stress
      - at most 1.5 V
-     - fast_cold: 1.3955 (met); fast_hot_low: 1.3026 (met); slow_bcs: 1.3222 (met); fast_wcs: 1.3189 (met)
+     - fast_cold: 1.3863 (met); fast_hot_low: 1.2998 (met); slow_bcs: 1.3118 (met); fast_wcs: 1.3153 (met); fast_hot_logic_low: 1.3152 (met)
+   * - crossing_stress_mismatch
+     - at most 1.5 V
+     - fast_cold: 1.3863 (met); fast_hot_low: 1.2998 (met); slow_bcs: 1.3118 (met); fast_wcs: 1.3153 (met); fast_hot_logic_low: 1.3152 (met)
    * - crossing_node_floor
      - at least -0.2 V
-     - fast_cold: -0.0230 (met); fast_hot_low: 0.0701 (met); slow_bcs: 0.0880 (met); fast_wcs: 0.0080 (met)
+     - fast_cold: -0.0202 (met); fast_hot_low: 0.0716 (met); slow_bcs: 0.0951 (met); fast_wcs: 0.0126 (met); fast_hot_logic_low: 0.0678 (met)
    * - crossing_feed_ripple
      - at most 20 mV
-     - fast_cold: 7.142 (met); fast_hot_low: 5.720 (met); slow_bcs: 6.187 (met); fast_wcs: 6.738 (met)
+     - fast_cold: 5.187 (met); fast_hot_low: 4.372 (met); slow_bcs: 5.576 (met); fast_wcs: 5.174 (met); fast_hot_logic_low: 4.328 (met)
    * - crossing_output_swing
      - at least 400 mV
-     - fast_cold: 1622.85 (met); fast_hot_low: 1310.67 (met); slow_bcs: 1243.75 (met); fast_wcs: 1383.38 (met)
+     - fast_cold: 1605.24 (met); fast_hot_low: 1301.19 (met); slow_bcs: 1224.85 (met); fast_wcs: 1363.85 (met); fast_hot_logic_low: 1412.39 (met)
    * - crossing_top_code
      - at least 5875 MHz
-     - fast_cold: 6089.8289 (met); fast_hot_low: 6084.6710 (met); slow_bcs: 6221.1893 (met); fast_wcs: 5963.4655 (met)
+     - fast_cold: 6095.1706 (met); fast_hot_low: 6087.0783 (met); slow_bcs: 6229.9116 (met); fast_wcs: 5969.8123 (met); fast_hot_logic_low: 6092.5085 (met)
    * - crossing_bottom_code
      - at most 5725 MHz
-     - fast_cold: 5509.8024 (met); fast_hot_low: 5535.0356 (met); slow_bcs: 5642.1605 (met); fast_wcs: 5337.4558 (met)
+     - fast_cold: 5512.5337 (met); fast_hot_low: 5538.0453 (met); slow_bcs: 5657.0253 (met); fast_wcs: 5340.8885 (met); fast_hot_logic_low: 5538.7542 (met)
 
 Bench stress
 ------------
@@ -100,222 +112,267 @@ Bench stress
      - fast_hot_low
      - slow_bcs
      - fast_wcs
+     - fast_hot_logic_low
    * - f_c0_v200_mhz
-     - 6089.8289
-     - 6084.6710
-     - 6221.1893
-     - 5963.4655
+     - 6095.1706
+     - 6087.0783
+     - 6229.9116
+     - 5969.8123
+     - 6092.5085
    * - f_c0_v1000_mhz
-     - 5723.7110
-     - 5752.8749
-     - 5855.1419
-     - 5581.4666
+     - 5727.9402
+     - 5755.4284
+     - 5862.2724
+     - 5585.4213
+     - 5761.9076
    * - f_c7_v200_mhz
-     - 5847.1428
-     - 5843.4521
-     - 5976.9711
-     - 5682.0429
+     - 5849.9198
+     - 5845.6329
+     - 5993.5997
+     - 5686.3497
+     - 5844.0677
    * - f_c7_v1000_mhz
-     - 5509.8024
-     - 5535.0356
-     - 5642.1605
-     - 5337.4558
+     - 5512.5337
+     - 5538.0453
+     - 5657.0253
+     - 5340.8885
+     - 5538.7542
    * - swing_c0_v200_mvpp
-     - 1714.93
-     - 1420.22
-     - 1338.53
-     - 1518.15
+     - 1700.94
+     - 1413.04
+     - 1321.37
+     - 1497.36
+     - 1531.43
    * - swing_c0_v1000_mvpp
-     - 1622.85
-     - 1310.67
-     - 1243.75
-     - 1383.38
+     - 1605.24
+     - 1301.19
+     - 1224.85
+     - 1363.85
+     - 1412.39
    * - swing_c7_v200_mvpp
-     - 1831.10
-     - 1520.80
-     - 1412.65
-     - 1641.69
+     - 1821.15
+     - 1514.15
+     - 1377.11
+     - 1624.90
+     - 1668.13
    * - swing_c7_v1000_mvpp
-     - 1789.02
-     - 1438.62
-     - 1323.43
-     - 1519.97
+     - 1776.87
+     - 1426.74
+     - 1281.08
+     - 1501.45
+     - 1583.59
    * - swing_mvpp
-     - 1622.85
-     - 1310.67
-     - 1243.75
-     - 1383.38
+     - 1605.24
+     - 1301.19
+     - 1224.85
+     - 1363.85
+     - 1412.39
    * - power_mw
-     - 9.7175
-     - 9.1478
-     - 8.3762
-     - 8.8188
+     - 10.2607
+     - 9.5956
+     - 8.5169
+     - 9.3117
+     - 12.4574
    * - feed_ripple_mv
-     - 7.142
-     - 5.720
-     - 6.187
-     - 6.738
+     - 5.187
+     - 4.372
+     - 5.576
+     - 5.174
+     - 4.328
    * - stress_buf_ds_n_v
-     - 1.0847
-     - 0.9320
-     - 0.9672
-     - 1.0422
+     - 1.0815
+     - 0.9293
+     - 0.9635
+     - 1.0384
+     - 1.0064
    * - stress_buf_ds_p_v
-     - 1.0846
-     - 0.9318
-     - 0.9676
-     - 1.0420
-   * - stress_buf_gd_n_v
-     - 0.8662
-     - 0.6982
-     - 0.6779
-     - 0.6902
-   * - stress_buf_gd_p_v
-     - 0.8653
-     - 0.6976
-     - 0.6773
-     - 0.6896
-   * - stress_buf_gs_n_v
-     - 0.9644
-     - 0.8574
-     - 0.9366
-     - 0.9006
-   * - stress_buf_gs_p_v
+     - 1.0810
+     - 0.9290
      - 0.9639
-     - 0.8571
-     - 0.9365
-     - 0.9005
+     - 1.0382
+     - 1.0059
+   * - stress_buf_gd_n_v
+     - 0.8577
+     - 0.6925
+     - 0.6440
+     - 0.6769
+     - 0.7312
+   * - stress_buf_gd_p_v
+     - 0.8565
+     - 0.6918
+     - 0.6433
+     - 0.6763
+     - 0.7305
+   * - stress_buf_gs_n_v
+     - 0.9587
+     - 0.8544
+     - 0.9255
+     - 0.8962
+     - 0.8880
+   * - stress_buf_gs_p_v
+     - 0.9581
+     - 0.8543
+     - 0.9255
+     - 0.8961
+     - 0.8878
    * - stress_pair_a_v
-     - 1.3946
-     - 1.1865
-     - 1.2037
-     - 1.1467
+     - 1.3855
+     - 1.1781
+     - 1.1552
+     - 1.1307
+     - 1.2354
    * - stress_pair_b_v
-     - 1.3955
-     - 1.1872
-     - 1.2046
-     - 1.1474
+     - 1.3863
+     - 1.1788
+     - 1.1558
+     - 1.1314
+     - 1.2361
    * - stress_pair_gd_v
-     - 1.3856
-     - 1.1662
-     - 1.1845
-     - 1.1369
+     - 1.3766
+     - 1.1580
+     - 1.1361
+     - 1.1210
+     - 1.2150
    * - stress_sink_n_v
-     - 1.2196
-     - 0.9344
-     - 0.8634
-     - 1.1422
-   * - stress_sink_p_v
-     - 1.2195
-     - 0.9342
-     - 0.8631
-     - 1.1419
-   * - stress_sw0_ds_v
-     - 0.5562
-     - 0.4768
-     - 0.4960
-     - 0.5169
-   * - stress_sw0_ga_v
-     - 1.2357
-     - 0.9387
-     - 0.9393
-     - 1.2314
-   * - stress_sw0_gb_v
-     - 1.2363
-     - 0.9392
-     - 0.9399
-     - 1.2318
-   * - stress_sw1_ds_v
-     - 0.5555
-     - 0.4763
-     - 0.4954
-     - 0.5163
-   * - stress_sw1_ga_v
-     - 1.2256
+     - 1.2177
      - 0.9320
-     - 0.9343
-     - 1.2235
+     - 0.8418
+     - 1.1345
+     - 1.1745
+   * - stress_sink_p_v
+     - 1.2175
+     - 0.9318
+     - 0.8415
+     - 1.1342
+     - 1.1743
+   * - stress_sw0_ds_v
+     - 0.5495
+     - 0.4736
+     - 0.4864
+     - 0.5079
+     - 0.4886
+   * - stress_sw0_ga_v
+     - 1.2368
+     - 0.9334
+     - 0.9314
+     - 1.2311
+     - 1.1740
+   * - stress_sw0_gb_v
+     - 1.2374
+     - 0.9340
+     - 0.9319
+     - 1.2316
+     - 1.1745
+   * - stress_sw1_ds_v
+     - 0.5488
+     - 0.4730
+     - 0.4858
+     - 0.5073
+     - 0.4880
+   * - stress_sw1_ga_v
+     - 1.2238
+     - 0.9264
+     - 0.9277
+     - 1.2212
+     - 1.1654
    * - stress_sw1_gb_v
-     - 1.2262
-     - 0.9325
-     - 0.9350
-     - 1.2239
+     - 1.2244
+     - 0.9270
+     - 0.9281
+     - 1.2217
+     - 1.1660
    * - stress_sw2_ds_v
-     - 0.5527
-     - 0.4739
-     - 0.4929
-     - 0.5140
+     - 0.5461
+     - 0.4707
+     - 0.4834
+     - 0.5051
+     - 0.4856
    * - stress_sw2_ga_v
-     - 1.2199
-     - 0.9278
-     - 0.9315
-     - 1.2191
+     - 1.2157
+     - 0.9221
+     - 0.9256
+     - 1.2154
+     - 1.1600
    * - stress_sw2_gb_v
-     - 1.2204
-     - 0.9286
-     - 0.9322
-     - 1.2195
+     - 1.2164
+     - 0.9234
+     - 0.9262
+     - 1.2159
+     - 1.1607
    * - stress_tail_ds_v
-     - 0.8627
-     - 0.6342
-     - 0.5838
-     - 0.9035
+     - 0.8644
+     - 0.6341
+     - 0.5884
+     - 0.9048
+     - 0.8599
    * - stress_tail_gd_v
-     - 0.2685
-     - 0.3068
-     - 0.4301
-     - 0.3404
+     - 0.2734
+     - 0.3018
+     - 0.3990
+     - 0.3449
+     - 0.1252
    * - stress_var_a_v
-     - 1.3504
-     - 1.3025
-     - 1.3222
-     - 1.3189
+     - 1.3479
+     - 1.2998
+     - 1.3118
+     - 1.3153
+     - 1.3152
    * - stress_var_b_v
-     - 1.3503
-     - 1.3026
-     - 1.3220
-     - 1.3188
+     - 1.3478
+     - 1.2997
+     - 1.3116
+     - 1.3152
+     - 1.3151
    * - floor_sw0_a_v
-     - -0.0163
-     - 0.0744
-     - 0.0911
-     - 0.0127
+     - -0.0109
+     - 0.0761
+     - 0.0978
+     - 0.0187
+     - 0.0735
    * - floor_sw0_b_v
-     - -0.0164
-     - 0.0743
-     - 0.0910
-     - 0.0128
+     - -0.0110
+     - 0.0760
+     - 0.0976
+     - 0.0187
+     - 0.0734
    * - floor_sw1_a_v
-     - -0.0213
-     - 0.0712
-     - 0.0888
-     - 0.0091
+     - -0.0176
+     - 0.0728
+     - 0.0960
+     - 0.0142
+     - 0.0693
    * - floor_sw1_b_v
-     - -0.0214
-     - 0.0710
-     - 0.0886
-     - 0.0091
+     - -0.0177
+     - 0.0726
+     - 0.0957
+     - 0.0142
+     - 0.0692
    * - floor_sw2_a_v
-     - -0.0230
-     - 0.0703
-     - 0.0881
-     - 0.0080
+     - -0.0200
+     - 0.0717
+     - 0.0954
+     - 0.0126
+     - 0.0680
    * - floor_sw2_b_v
-     - -0.0230
-     - 0.0701
-     - 0.0880
-     - 0.0080
+     - -0.0202
+     - 0.0716
+     - 0.0951
+     - 0.0126
+     - 0.0678
    * - stress_peak_v
-     - 1.3955
-     - 1.3026
-     - 1.3222
-     - 1.3189
+     - 1.3863
+     - 1.2998
+     - 1.3118
+     - 1.3153
+     - 1.3152
    * - node_floor_v
-     - -0.0230
-     - 0.0701
-     - 0.0880
-     - 0.0080
+     - -0.0202
+     - 0.0716
+     - 0.0951
+     - 0.0126
+     - 0.0678
    * - dead_points
+     - 0
      - 0
      - 0
      - 0
@@ -332,357 +389,435 @@ Bench tuning
      - fast_hot_low
      - slow_bcs
      - fast_wcs
+     - fast_hot_logic_low
    * - f_c0_v200_mhz
-     - 6089.8289
-     - 6084.6710
-     - 6221.1893
-     - 5963.4655
+     - 6085.5285
+     - 6077.9734
+     - 6226.3071
+     - 5962.5779
+     - 6083.1928
    * - f_c0_v1000_mhz
-     - 5723.7110
-     - 5752.8749
-     - 5855.1419
-     - 5581.4666
+     - 5727.9402
+     - 5755.4284
+     - 5862.2724
+     - 5585.4213
+     - 5761.9076
    * - f_c1_v200_mhz
-     - 6051.7688
-     - 6046.8658
-     - 6182.3584
-     - 5919.8192
+     - 6047.0366
+     - 6040.0131
+     - 6188.1728
+     - 5918.5476
+     - 6044.3339
    * - f_c1_v1000_mhz
-     - 5690.3898
-     - 5719.0064
-     - 5821.6748
-     - 5543.7380
+     - 5694.3949
+     - 5721.5808
+     - 5829.5787
+     - 5547.6492
+     - 5727.3014
    * - f_c2_v200_mhz
-     - 6015.2401
-     - 6010.7955
-     - 6145.7504
-     - 5877.2883
+     - 6010.0561
+     - 6003.9112
+     - 6152.3603
+     - 5875.7006
+     - 6007.1577
    * - f_c2_v1000_mhz
-     - 5658.3703
-     - 5686.6672
-     - 5789.9405
-     - 5507.2563
+     - 5662.1496
+     - 5689.2777
+     - 5798.6246
+     - 5511.1082
+     - 5694.1301
    * - f_c3_v200_mhz
-     - 5979.2299
-     - 5975.0046
-     - 6109.1233
-     - 5835.6263
+     - 5973.6585
+     - 5968.0692
+     - 6116.7544
+     - 5833.7508
+     - 5970.4419
    * - f_c3_v1000_mhz
-     - 5627.0255
-     - 5654.3540
-     - 5758.0936
-     - 5471.2854
+     - 5630.5307
+     - 5657.0122
+     - 5767.8187
+     - 5475.0581
+     - 5661.1182
    * - f_c4_v200_mhz
-     - 5945.0358
-     - 5941.2092
-     - 6075.0616
-     - 5795.7186
+     - 5939.1535
+     - 5934.3475
+     - 6083.8896
+     - 5793.6216
+     - 5935.6228
    * - f_c4_v1000_mhz
-     - 5597.3687
-     - 5623.9255
-     - 5728.3768
-     - 5436.8926
+     - 5600.6775
+     - 5626.6460
+     - 5739.1194
+     - 5440.5834
+     - 5629.8904
    * - f_c5_v200_mhz
-     - 5911.6320
-     - 5907.5776
-     - 6041.0494
-     - 5756.7214
+     - 5905.4530
+     - 5900.6497
+     - 6051.2444
+     - 5754.3625
+     - 5901.0020
    * - f_c5_v1000_mhz
-     - 5567.4297
-     - 5593.4941
-     - 5698.6147
-     - 5402.8960
+     - 5570.5813
+     - 5596.2927
+     - 5710.6572
+     - 5406.5109
+     - 5598.7613
    * - f_c6_v200_mhz
-     - 5879.1210
-     - 5875.4772
-     - 6008.9134
-     - 5719.0880
+     - 5872.5415
+     - 5868.4801
+     - 6020.4038
+     - 5716.4039
+     - 5867.7415
    * - f_c6_v1000_mhz
-     - 5538.4646
-     - 5564.2501
-     - 5670.3420
-     - 5370.0168
+     - 5541.4176
+     - 5567.1499
+     - 5683.6463
+     - 5373.5366
+     - 5568.7285
    * - f_c7_v200_mhz
-     - 5847.1428
-     - 5843.4521
-     - 5976.9711
-     - 5682.0429
+     - 5840.2776
+     - 5836.5280
+     - 5989.9952
+     - 5679.1153
+     - 5834.7520
    * - f_c7_v1000_mhz
-     - 5509.8024
-     - 5535.0356
-     - 5642.1605
-     - 5337.4558
+     - 5512.5337
+     - 5538.0453
+     - 5657.0253
+     - 5340.8885
+     - 5538.7542
    * - swing_c0_v200_mvpp
-     - 1714.93
-     - 1420.22
-     - 1338.53
-     - 1518.15
+     - 1691.76
+     - 1409.87
+     - 1311.13
+     - 1493.72
+     - 1526.38
    * - swing_c0_v1000_mvpp
-     - 1622.85
-     - 1310.67
-     - 1243.75
-     - 1383.38
+     - 1605.24
+     - 1301.19
+     - 1224.85
+     - 1363.85
+     - 1412.39
    * - swing_c1_v200_mvpp
-     - 1735.52
-     - 1438.42
-     - 1352.61
-     - 1537.76
+     - 1722.02
+     - 1431.46
+     - 1334.05
+     - 1518.05
+     - 1555.14
    * - swing_c1_v1000_mvpp
-     - 1650.09
-     - 1332.10
-     - 1258.64
-     - 1405.03
+     - 1633.59
+     - 1322.46
+     - 1237.63
+     - 1385.32
+     - 1440.03
    * - swing_c2_v200_mvpp
-     - 1753.11
-     - 1453.48
-     - 1363.93
-     - 1555.96
+     - 1740.50
+     - 1446.40
+     - 1343.23
+     - 1536.21
+     - 1575.55
    * - swing_c2_v1000_mvpp
-     - 1675.44
-     - 1350.11
-     - 1270.57
-     - 1424.14
+     - 1659.24
+     - 1340.40
+     - 1247.49
+     - 1404.61
+     - 1464.08
    * - swing_c3_v200_mvpp
-     - 1770.71
-     - 1469.44
-     - 1376.45
-     - 1574.62
+     - 1759.29
+     - 1462.63
+     - 1353.71
+     - 1555.60
+     - 1596.75
    * - swing_c3_v1000_mvpp
-     - 1701.86
-     - 1370.40
-     - 1283.80
-     - 1444.74
+     - 1686.39
+     - 1360.21
+     - 1257.69
+     - 1425.41
+     - 1490.46
    * - swing_c4_v200_mvpp
-     - 1786.71
-     - 1482.92
-     - 1385.95
-     - 1591.81
+     - 1775.65
+     - 1476.13
+     - 1360.48
+     - 1573.37
+     - 1615.03
    * - swing_c4_v1000_mvpp
-     - 1723.27
-     - 1387.60
-     - 1293.76
-     - 1463.15
+     - 1708.62
+     - 1376.89
+     - 1264.73
+     - 1443.91
+     - 1513.39
    * - swing_c5_v200_mvpp
-     - 1802.72
-     - 1496.86
-     - 1396.39
-     - 1609.46
+     - 1791.83
+     - 1490.16
+     - 1368.11
+     - 1591.46
+     - 1634.45
    * - swing_c5_v1000_mvpp
-     - 1746.38
-     - 1405.99
-     - 1305.42
-     - 1483.15
+     - 1732.42
+     - 1394.96
+     - 1272.43
+     - 1463.96
+     - 1538.07
    * - swing_c6_v200_mvpp
-     - 1816.87
-     - 1508.60
-     - 1404.09
-     - 1625.35
+     - 1806.40
+     - 1501.86
+     - 1372.22
+     - 1607.94
+     - 1651.02
    * - swing_c6_v1000_mvpp
-     - 1767.56
-     - 1421.20
-     - 1313.96
-     - 1501.07
+     - 1754.14
+     - 1410.22
+     - 1276.87
+     - 1481.98
+     - 1559.96
    * - swing_c7_v200_mvpp
-     - 1831.10
-     - 1520.80
-     - 1412.65
-     - 1641.69
+     - 1821.15
+     - 1514.15
+     - 1377.11
+     - 1624.90
+     - 1668.13
    * - swing_c7_v1000_mvpp
-     - 1789.02
-     - 1438.62
-     - 1323.43
-     - 1519.97
+     - 1776.87
+     - 1426.74
+     - 1281.08
+     - 1501.45
+     - 1583.59
+   * - settle_drift_mhz
+     - 9.6422
+     - 9.1049
+     - 3.6045
+     - 7.2344
+     - 9.3157
    * - bracket_mhz
-     - 214.8289
-     - 189.9644
-     - 82.8395
-     - 88.4655
+     - 210.5285
+     - 186.9547
+     - 67.9747
+     - 87.5779
+     - 186.2458
    * - band_margin_mhz
-     - 97.9745
-     - 70.6460
-     - 82.8395
-     - 88.4655
+     - 94.4693
+     - 67.9878
+     - 67.9747
+     - 87.5779
+     - 63.8818
    * - overlap_mhz
-     - 308.6783
-     - 279.2019
-     - 306.6291
-     - 312.0262
+     - 298.8600
+     - 269.3780
+     - 306.3489
+     - 305.5787
+     - 266.0235
    * - swing_mvpp
-     - 1622.85
-     - 1310.67
-     - 1243.75
-     - 1383.38
+     - 1605.24
+     - 1301.19
+     - 1224.85
+     - 1363.85
+     - 1412.39
    * - power_mw
-     - 9.7175
-     - 9.1478
-     - 8.3762
-     - 8.8188
+     - 10.2607
+     - 9.5956
+     - 8.5169
+     - 9.3117
+     - 12.4574
    * - feed_ripple_mv
-     - 7.248
-     - 5.720
-     - 6.187
-     - 6.738
+     - 5.153
+     - 4.407
+     - 5.489
+     - 5.211
+     - 4.315
    * - stress_buf_ds_n_v
-     - 1.0847
-     - 0.9320
-     - 0.9672
-     - 1.0422
+     - 1.0815
+     - 0.9293
+     - 0.9635
+     - 1.0384
+     - 1.0064
    * - stress_buf_ds_p_v
-     - 1.0846
-     - 0.9318
-     - 0.9676
-     - 1.0420
-   * - stress_buf_gd_n_v
-     - 0.8662
-     - 0.6982
-     - 0.6779
-     - 0.6902
-   * - stress_buf_gd_p_v
-     - 0.8653
-     - 0.6976
-     - 0.6773
-     - 0.6896
-   * - stress_buf_gs_n_v
-     - 0.9644
-     - 0.8574
-     - 0.9366
-     - 0.9006
-   * - stress_buf_gs_p_v
+     - 1.0810
+     - 0.9290
      - 0.9639
-     - 0.8571
-     - 0.9365
-     - 0.9005
+     - 1.0382
+     - 1.0059
+   * - stress_buf_gd_n_v
+     - 0.8577
+     - 0.6925
+     - 0.6440
+     - 0.6769
+     - 0.7312
+   * - stress_buf_gd_p_v
+     - 0.8565
+     - 0.6918
+     - 0.6433
+     - 0.6763
+     - 0.7305
+   * - stress_buf_gs_n_v
+     - 0.9587
+     - 0.8544
+     - 0.9257
+     - 0.8962
+     - 0.8880
+   * - stress_buf_gs_p_v
+     - 0.9581
+     - 0.8543
+     - 0.9258
+     - 0.8961
+     - 0.8878
    * - stress_pair_a_v
-     - 1.3946
-     - 1.1865
-     - 1.2037
-     - 1.1467
+     - 1.3855
+     - 1.1781
+     - 1.1552
+     - 1.1307
+     - 1.2354
    * - stress_pair_b_v
-     - 1.3955
-     - 1.1872
-     - 1.2046
-     - 1.1474
+     - 1.3863
+     - 1.1788
+     - 1.1558
+     - 1.1314
+     - 1.2361
    * - stress_pair_gd_v
-     - 1.3856
-     - 1.1662
-     - 1.1845
-     - 1.1369
+     - 1.3766
+     - 1.1580
+     - 1.1361
+     - 1.1210
+     - 1.2150
    * - stress_sink_n_v
-     - 1.2196
-     - 0.9344
-     - 0.8634
-     - 1.1422
+     - 1.2177
+     - 0.9320
+     - 0.8418
+     - 1.1345
+     - 1.1745
    * - stress_sink_p_v
-     - 1.2195
-     - 0.9342
-     - 0.8631
-     - 1.1419
+     - 1.2175
+     - 0.9318
+     - 0.8415
+     - 1.1342
+     - 1.1743
    * - stress_sw0_ds_v
-     - 0.6054
-     - 0.5139
-     - 0.5194
-     - 0.5516
+     - 0.6008
+     - 0.5101
+     - 0.5000
+     - 0.5436
+     - 0.5340
    * - stress_sw0_ga_v
-     - 1.2357
-     - 0.9443
-     - 0.9393
-     - 1.2314
-   * - stress_sw0_gb_v
-     - 1.2363
-     - 0.9569
-     - 0.9432
-     - 1.2318
-   * - stress_sw1_ds_v
-     - 0.5964
-     - 0.5075
-     - 0.5159
-     - 0.5452
-   * - stress_sw1_ga_v
-     - 1.2256
-     - 0.9324
-     - 0.9343
-     - 1.2235
-   * - stress_sw1_gb_v
-     - 1.2262
-     - 0.9449
-     - 0.9351
-     - 1.2239
-   * - stress_sw2_ds_v
-     - 0.5784
-     - 0.4940
-     - 0.5075
-     - 0.5323
-   * - stress_sw2_ga_v
-     - 1.2199
-     - 0.9278
+     - 1.2368
+     - 0.9425
      - 0.9315
-     - 1.2191
+     - 1.2311
+     - 1.1740
+   * - stress_sw0_gb_v
+     - 1.2374
+     - 0.9549
+     - 0.9323
+     - 1.2316
+     - 1.1745
+   * - stress_sw1_ds_v
+     - 0.5915
+     - 0.5039
+     - 0.4988
+     - 0.5369
+     - 0.5259
+   * - stress_sw1_ga_v
+     - 1.2238
+     - 0.9299
+     - 0.9278
+     - 1.2212
+     - 1.1654
+   * - stress_sw1_gb_v
+     - 1.2244
+     - 0.9423
+     - 0.9288
+     - 1.2217
+     - 1.1660
+   * - stress_sw2_ds_v
+     - 0.5730
+     - 0.4907
+     - 0.4942
+     - 0.5239
+     - 0.5096
+   * - stress_sw2_ga_v
+     - 1.2157
+     - 0.9221
+     - 0.9258
+     - 1.2154
+     - 1.1600
    * - stress_sw2_gb_v
-     - 1.2204
-     - 0.9356
-     - 0.9324
-     - 1.2195
+     - 1.2167
+     - 0.9329
+     - 0.9267
+     - 1.2161
+     - 1.1609
    * - stress_tail_ds_v
-     - 0.8627
-     - 0.6342
-     - 0.5838
-     - 0.9035
+     - 0.8644
+     - 0.6341
+     - 0.5892
+     - 0.9015
+     - 0.8599
    * - stress_tail_gd_v
-     - 0.2685
-     - 0.3068
-     - 0.4301
-     - 0.3404
+     - 0.2734
+     - 0.3018
+     - 0.3990
+     - 0.3413
+     - 0.1252
    * - stress_var_a_v
-     - 1.3504
-     - 1.3025
-     - 1.3222
-     - 1.3189
+     - 1.3479
+     - 1.2998
+     - 1.3118
+     - 1.3153
+     - 1.3152
    * - stress_var_b_v
-     - 1.3503
-     - 1.3026
-     - 1.3220
-     - 1.3188
+     - 1.3478
+     - 1.2997
+     - 1.3116
+     - 1.3152
+     - 1.3151
    * - floor_sw0_a_v
-     - -0.0163
-     - 0.0744
-     - 0.0911
-     - 0.0127
+     - -0.0109
+     - 0.0761
+     - 0.0978
+     - 0.0187
+     - 0.0735
    * - floor_sw0_b_v
-     - -0.0164
-     - 0.0743
-     - 0.0910
-     - 0.0128
+     - -0.0110
+     - 0.0760
+     - 0.0976
+     - 0.0187
+     - 0.0734
    * - floor_sw1_a_v
-     - -0.0213
-     - 0.0712
-     - 0.0888
-     - 0.0091
+     - -0.0176
+     - 0.0728
+     - 0.0960
+     - 0.0142
+     - 0.0693
    * - floor_sw1_b_v
-     - -0.0214
-     - 0.0710
-     - 0.0886
-     - 0.0091
+     - -0.0177
+     - 0.0726
+     - 0.0957
+     - 0.0142
+     - 0.0692
    * - floor_sw2_a_v
-     - -0.0230
-     - 0.0703
-     - 0.0881
-     - 0.0080
+     - -0.0200
+     - 0.0717
+     - 0.0954
+     - 0.0126
+     - 0.0680
    * - floor_sw2_b_v
-     - -0.0230
-     - 0.0701
-     - 0.0880
-     - 0.0080
+     - -0.0202
+     - 0.0716
+     - 0.0951
+     - 0.0126
+     - 0.0678
    * - stress_peak_v
-     - 1.3955
-     - 1.3026
-     - 1.3222
-     - 1.3189
+     - 1.3863
+     - 1.2998
+     - 1.3118
+     - 1.3153
+     - 1.3152
    * - node_floor_v
-     - -0.0230
-     - 0.0701
-     - 0.0880
-     - 0.0080
+     - -0.0202
+     - 0.0716
+     - 0.0951
+     - 0.0126
+     - 0.0678
    * - dead_points
+     - 0
      - 0
      - 0
      - 0
@@ -699,171 +834,397 @@ Bench startup
      - fast_hot_low
      - slow_bcs
      - fast_wcs
+     - fast_hot_logic_low
    * - f_res_c0_v200_mhz
-     - 6279.9435
-     - 6193.0761
-     - 6316.5074
-     - 6083.0641
+     - 6279.7964
+     - 6193.0863
+     - 6316.8958
+     - 6082.9033
+     - 6196.9515
    * - margin_c0_v200
-     - 6.4943
-     - 4.2518
-     - 4.3618
-     - 5.2883
-   * - f_res_c0_v1000_mhz
-     - 5769.9626
-     - 5777.3483
-     - 5829.5481
-     - 5569.4218
-   * - margin_c0_v1000
-     - 5.4665
-     - 3.6950
-     - 3.7092
-     - 4.4029
-   * - f_res_c1_v200_mhz
-     - 6242.8332
-     - 6156.6551
-     - 6278.7176
-     - 6038.3777
-   * - margin_c1_v200
-     - 6.5753
-     - 4.2970
-     - 4.3833
-     - 5.3285
-   * - f_res_c1_v1000_mhz
-     - 5740.9977
-     - 5747.5671
-     - 5799.5970
-     - 5534.8764
-   * - margin_c1_v1000
-     - 5.5529
-     - 3.7443
-     - 3.7406
-     - 4.4560
-   * - f_res_c2_v200_mhz
-     - 6206.4583
-     - 6120.9928
-     - 6241.7773
-     - 5994.6979
-   * - margin_c2_v200
-     - 6.6409
-     - 4.3294
-     - 4.3888
-     - 5.3581
-   * - f_res_c2_v1000_mhz
-     - 5712.5388
-     - 5718.3521
-     - 5770.2561
-     - 5500.9978
-   * - margin_c2_v1000
-     - 5.6258
-     - 3.7823
-     - 3.7579
-     - 4.4995
-   * - f_res_c3_v200_mhz
-     - 6170.7189
-     - 6085.9061
-     - 6205.4495
-     - 5951.9811
-   * - margin_c3_v200
-     - 6.7147
-     - 4.3689
-     - 4.4013
-     - 5.3944
-   * - f_res_c3_v1000_mhz
-     - 5684.5046
-     - 5689.5433
-     - 5741.3292
-     - 5467.7615
-   * - margin_c3_v1000
-     - 5.7055
-     - 3.8262
-     - 3.7807
-     - 4.5480
-   * - f_res_c4_v200_mhz
-     - 6136.2376
-     - 6052.0924
-     - 6170.4832
-     - 5910.8157
-   * - margin_c4_v200
-     - 6.7759
-     - 4.3969
-     - 4.4003
-     - 5.4226
-   * - f_res_c4_v1000_mhz
-     - 5657.3933
-     - 5661.7343
-     - 5713.4341
-     - 5435.6374
-   * - margin_c4_v1000
-     - 5.7735
-     - 3.8595
-     - 3.7911
-     - 4.5885
-   * - f_res_c5_v200_mhz
-     - 6102.3886
-     - 6018.8572
-     - 6136.1530
-     - 5870.5887
-   * - margin_c5_v200
-     - 6.8455
-     - 4.4322
-     - 4.4056
-     - 5.4575
-   * - f_res_c5_v1000_mhz
-     - 5630.7121
-     - 5634.3428
-     - 5685.9768
-     - 5404.1367
-   * - margin_c5_v1000
-     - 5.8487
-     - 3.8992
+     - 6.5020
+     - 4.2511
+     - 4.3376
+     - 5.2955
+     - 4.2600
+   * - f_res_c0_v400_mhz
+     - 5898.6508
+     - 5863.1442
+     - 6018.0751
+     - 5702.3780
+     - 5866.4192
+   * - margin_c0_v400
+     - 5.7266
      - 3.8064
-     - 4.6363
+     - 3.9339
+     - 4.6317
+     - 3.8137
+   * - f_res_c0_v600_mhz
+     - 5787.4846
+     - 5797.6922
+     - 5867.0709
+     - 5587.6534
+     - 5800.8547
+   * - margin_c0_v600
+     - 5.5078
+     - 3.7209
+     - 3.7364
+     - 4.4398
+     - 3.7278
+   * - f_res_c0_v1000_mhz
+     - 5769.8656
+     - 5777.3736
+     - 5829.8854
+     - 5569.3085
+     - 5780.5071
+   * - margin_c0_v1000
+     - 5.4735
+     - 3.6944
+     - 3.6885
+     - 4.4095
+     - 3.7012
+   * - f_res_c1_v200_mhz
+     - 6242.6994
+     - 6156.6685
+     - 6279.1897
+     - 6038.2274
+     - 6160.3085
+   * - margin_c1_v200
+     - 6.5832
+     - 4.2956
+     - 4.3535
+     - 5.3361
+     - 4.3157
+   * - f_res_c1_v400_mhz
+     - 5867.7523
+     - 5832.0630
+     - 5985.3128
+     - 5665.3726
+     - 5835.1477
+   * - margin_c1_v400
+     - 5.8127
+     - 3.8547
+     - 3.9571
+     - 4.6827
+     - 3.8709
+   * - f_res_c1_v600_mhz
+     - 5758.2424
+     - 5767.6289
+     - 5836.6201
+     - 5552.7745
+     - 5770.6221
+   * - margin_c1_v600
+     - 5.5944
+     - 3.7695
+     - 3.7624
+     - 4.4929
+     - 3.7850
+   * - f_res_c1_v1000_mhz
+     - 5740.9150
+     - 5747.5983
+     - 5799.9845
+     - 5534.7796
+     - 5750.5501
+   * - margin_c1_v1000
+     - 5.5600
+     - 3.7431
+     - 3.7151
+     - 4.4628
+     - 3.7585
+   * - f_res_c2_v200_mhz
+     - 6206.3453
+     - 6121.0130
+     - 6242.3443
+     - 5994.5698
+     - 6124.4343
+   * - margin_c2_v200
+     - 6.6492
+     - 4.3274
+     - 4.3527
+     - 5.3661
+     - 4.3602
+   * - f_res_c2_v400_mhz
+     - 5837.4006
+     - 5801.5801
+     - 5953.2372
+     - 5629.1121
+     - 5804.4831
+   * - margin_c2_v400
+     - 5.8848
+     - 3.8912
+     - 3.9648
+     - 4.7238
+     - 3.9179
+   * - f_res_c2_v600_mhz
+     - 5729.5589
+     - 5738.1406
+     - 5806.8233
+     - 5518.5697
+     - 5740.9395
+   * - margin_c2_v600
+     - 5.6674
+     - 3.8066
+     - 3.7734
+     - 4.5364
+     - 3.8323
+   * - f_res_c2_v1000_mhz
+     - 5712.4531
+     - 5718.3712
+     - 5770.7452
+     - 5500.9163
+     - 5721.1389
+   * - margin_c2_v1000
+     - 5.6332
+     - 3.7805
+     - 3.7268
+     - 4.5066
+     - 3.8059
+   * - f_res_c3_v200_mhz
+     - 6170.6192
+     - 6085.9515
+     - 6206.1598
+     - 5951.8681
+     - 6089.1471
+   * - margin_c3_v200
+     - 6.7231
+     - 4.3658
+     - 4.3562
+     - 5.4026
+     - 4.4108
+   * - f_res_c3_v400_mhz
+     - 5807.5461
+     - 5771.5739
+     - 5921.6834
+     - 5593.5578
+     - 5774.2860
+   * - margin_c3_v400
+     - 5.9638
+     - 3.9335
+     - 3.9760
+     - 4.7702
+     - 3.9704
+   * - f_res_c3_v600_mhz
+     - 5701.2901
+     - 5709.0490
+     - 5777.4963
+     - 5485.0365
+     - 5711.6639
+   * - margin_c3_v600
+     - 5.7471
+     - 3.8495
+     - 3.7877
+     - 4.5847
+     - 3.8850
+   * - f_res_c3_v1000_mhz
+     - 5684.4143
+     - 5689.5939
+     - 5741.9379
+     - 5467.6814
+     - 5692.1896
+   * - margin_c3_v1000
+     - 5.7130
+     - 3.8235
+     - 3.7418
+     - 4.5552
+     - 3.8586
+   * - f_res_c4_v200_mhz
+     - 6136.1688
+     - 6052.1639
+     - 6171.3378
+     - 5910.7293
+     - 6055.1324
+   * - margin_c4_v200
+     - 6.7855
+     - 4.3931
+     - 4.3458
+     - 5.4317
+     - 4.4519
+   * - f_res_c4_v400_mhz
+     - 5778.7128
+     - 5742.6035
+     - 5891.3131
+     - 5559.2256
+     - 5745.1229
+   * - margin_c4_v400
+     - 6.0317
+     - 3.9654
+     - 3.9739
+     - 4.8091
+     - 4.0140
+   * - f_res_c4_v600_mhz
+     - 5673.9497
+     - 5680.9521
+     - 5749.2026
+     - 5452.6477
+     - 5683.3971
+   * - margin_c4_v600
+     - 5.8160
+     - 3.8821
+     - 3.7891
+     - 4.6255
+     - 3.9289
+   * - f_res_c4_v1000_mhz
+     - 5657.3466
+     - 5661.8060
+     - 5714.1380
+     - 5435.5614
+     - 5664.2172
+   * - margin_c4_v1000
+     - 5.7819
+     - 3.8562
+     - 3.7440
+     - 4.5965
+     - 3.9025
+   * - f_res_c5_v200_mhz
+     - 6102.3209
+     - 6018.9512
+     - 6137.1979
+     - 5870.5065
+     - 6021.6909
+   * - margin_c5_v200
+     - 6.8551
+     - 4.4272
+     - 4.3383
+     - 5.4667
+     - 4.4995
+   * - f_res_c5_v400_mhz
+     - 5750.3104
+     - 5714.0615
+     - 5861.4836
+     - 5525.6095
+     - 5716.3854
+   * - margin_c5_v400
+     - 6.1061
+     - 4.0033
+     - 3.9740
+     - 4.8527
+     - 4.0634
+   * - f_res_c5_v600_mhz
+     - 5647.0405
+     - 5653.3309
+     - 5721.3905
+     - 5420.8746
+     - 5655.5860
+   * - margin_c5_v600
+     - 5.8910
+     - 3.9204
+     - 3.7925
+     - 4.6711
+     - 3.9784
+   * - f_res_c5_v1000_mhz
+     - 5630.6569
+     - 5634.4115
+     - 5686.8396
+     - 5404.0726
+     - 5636.6351
+   * - margin_c5_v1000
+     - 5.8570
+     - 3.8948
+     - 3.7481
+     - 4.6423
+     - 3.9521
    * - f_res_c6_v200_mhz
-     - 6069.1534
-     - 5986.2658
-     - 6102.5197
-     - 5831.1899
+     - 6069.0909
+     - 5986.3740
+     - 6103.7437
+     - 5831.1173
+     - 5988.8752
    * - margin_c6_v200
-     - 6.9017
-     - 4.4562
-     - 4.3979
-     - 5.4833
+     - 6.9113
+     - 4.4500
+     - 4.3181
+     - 5.4925
+     - 4.5373
+   * - f_res_c6_v400_mhz
+     - 5722.3783
+     - 5686.0502
+     - 5832.2059
+     - 5492.6222
+     - 5688.1836
+   * - margin_c6_v400
+     - 6.1682
+     - 4.0307
+     - 3.9622
+     - 4.8877
+     - 4.1038
+   * - f_res_c6_v600_mhz
+     - 5620.5856
+     - 5626.1764
+     - 5694.1406
+     - 5389.6646
+     - 5628.2325
+   * - margin_c6_v600
+     - 5.9540
+     - 3.9485
+     - 3.7843
+     - 4.7082
+     - 4.0191
    * - f_res_c6_v1000_mhz
-     - 5604.4606
-     - 5607.4344
-     - 5659.0259
-     - 5373.2178
+     - 5604.4011
+     - 5607.5234
+     - 5660.0557
+     - 5373.1709
+     - 5609.5641
    * - margin_c6_v1000
-     - 5.9119
-     - 3.9286
-     - 3.8101
-     - 4.6717
+     - 5.9203
+     - 3.9231
+     - 3.7407
+     - 4.6796
+     - 3.9929
    * - f_res_c7_v200_mhz
-     - 6036.4562
-     - 5954.1709
-     - 6069.4321
-     - 5792.5937
+     - 6036.3749
+     - 5954.2852
+     - 6070.8745
+     - 5792.5181
+     - 5956.5433
    * - margin_c7_v200
-     - 6.9655
-     - 4.4856
-     - 4.3944
-     - 5.5150
+     - 6.9750
+     - 4.4779
+     - 4.2989
+     - 5.5241
+     - 4.5808
+   * - f_res_c7_v400_mhz
+     - 5694.8764
+     - 5658.4397
+     - 5803.4094
+     - 5460.2190
+     - 5660.3624
+   * - margin_c7_v400
+     - 6.2367
+     - 4.0626
+     - 3.9510
+     - 4.9276
+     - 4.1492
+   * - f_res_c7_v600_mhz
+     - 5594.4538
+     - 5599.3578
+     - 5667.2928
+     - 5358.9788
+     - 5601.2180
+   * - margin_c7_v600
+     - 6.0235
+     - 3.9811
+     - 3.7765
+     - 4.7500
+     - 4.0648
    * - f_res_c7_v1000_mhz
-     - 5578.5682
-     - 5580.8836
-     - 5632.4551
-     - 5342.8300
+     - 5578.5276
+     - 5581.0030
+     - 5633.6594
+     - 5342.7866
+     - 5582.8411
    * - margin_c7_v1000
-     - 5.9816
-     - 3.9626
-     - 3.8169
-     - 4.7137
+     - 5.9897
+     - 3.9558
+     - 3.7338
+     - 4.7215
+     - 4.0385
    * - margin
-     - 5.4665
-     - 3.6950
-     - 3.7092
-     - 4.4029
+     - 5.4735
+     - 3.6944
+     - 3.6885
+     - 4.4095
+     - 3.7012
 
 Bench powerdown
 ---------------
@@ -876,21 +1237,25 @@ Bench powerdown
      - fast_hot_low
      - slow_bcs
      - fast_wcs
+     - fast_hot_logic_low
    * - idd_c0_ua
-     - 0.0106
-     - 0.3008
-     - 0.0100
-     - 0.0106
+     - 0.0122
+     - 0.3650
+     - 0.0182
+     - 0.0122
+     - 0.4016
    * - idd_c7_ua
-     - 0.0050
-     - 0.3135
-     - 0.0100
-     - 0.0050
+     - 0.0518
+     - 0.3811
+     - 0.0194
+     - 0.0518
+     - 0.4832
    * - idd_ua
-     - 0.0106
-     - 0.3135
-     - 0.0100
-     - 0.0106
+     - 0.0518
+     - 0.3811
+     - 0.0194
+     - 0.0518
+     - 0.4832
 
 Bench wakeup
 ------------
@@ -901,72 +1266,33 @@ Bench wakeup
    * - Figure
      - logic_low
      - logic_high
-   * - t_core_ns_c0_v600
-     - 250.939
-     - 250.443
-   * - t_ready_ns_c0_v600
-     - 500.253
-     - 500.204
-   * - final_freq_mhz_c0_v600
-     - 5801.9580
-     - 5792.0498
-   * - final_amp_mv_c0_v600
-     - 715.23
-     - 653.44
-   * - settle_ns_c0_v600
-     - 94.783
-     - 91.659
-   * - ready_margin_ns_c0_v600
-     - 154.531
-     - 158.102
-   * - kick_mv_c0_v600
-     - 0.0690
-     - 0.4002
-   * - tailbias_dip_mv_c0_v600
-     - 23.228
-     - 147.528
-   * - freq_error_200ns_mhz_c0_v600
-     - 0.0527
-     - 0.0769
-   * - t_core_ns_c7_v1000
-     - 850.964
-     - 850.450
-   * - t_ready_ns_c7_v1000
-     - 1100.255
-     - 1100.205
-   * - final_freq_mhz_c7_v1000
-     - 5486.2666
-     - 5483.5671
-   * - final_amp_mv_c7_v1000
-     - 760.18
-     - 680.70
-   * - settle_ns_c7_v1000
-     - 91.165
-     - 91.035
-   * - ready_margin_ns_c7_v1000
-     - 158.126
-     - 158.720
-   * - kick_mv_c7_v1000
-     - 0.0687
-     - 0.3743
-   * - tailbias_dip_mv_c7_v1000
-     - 26.912
-     - 170.651
-   * - freq_error_200ns_mhz_c7_v1000
-     - -0.0564
-     - 0.1399
+   * - t_core_ns
+     - 170.853
+     - 170.338
+   * - t_ready_ns
+     - 420.031
+     - 420.020
+   * - final_freq_mhz
+     - 6031.8446
+     - 6026.3444
+   * - final_amp_mv
+     - 752.75
+     - 681.40
    * - settle_ns
-     - 94.783
-     - 91.659
+     - 92.216
+     - 100.551
    * - ready_margin_ns
-     - 154.531
-     - 158.102
+     - 156.962
+     - 149.131
    * - kick_mv
-     - 0.0690
-     - 0.4002
+     - 0.0705
+     - 0.4165
    * - tailbias_dip_mv
-     - 26.912
-     - 170.651
+     - 144.701
+     - 143.575
+   * - tailbias_ripple_mvpp
+     - 7.751
+     - 7.369
    * - freq_error_200ns_mhz
-     - -0.0564
-     - 0.1399
+     - 0.0456
+     - 0.0627

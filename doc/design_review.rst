@@ -308,8 +308,8 @@ and 54 to 56) with the search. Each of those stays open on the pending list.
    * - 42
      - The phase-noise estimate was -80.8 dBc/Hz at 1 MHz: 116 nV/rtHz on TAILBIAS from the PTAT loop, passed by the 40 ns filter that the wake-up needed.
      - serious
-     - The quiet tail bias (see the note "Quiet tail bias"): a 16 kHz filter on a node that only cap_cmim and a buffer's input load, a matched buffer to the tail, and a two-phase precharge while bias_fast is high. TAILBIAS carries 6.2 nV/rtHz at tt.
-     - Row phase_noise_target (``model``), the stretch row phase_noise, and ``make tone`` for the dynamic conversion.
+     - The quiet tail bias (see the note "Quiet tail bias"): a 16 kHz filter on a node that only cap_cmim and a buffer's input load, a matched buffer to the tail, and a two-phase precharge while bias_fast is high. TAILBIAS carries 6.2 nV/rtHz at tt, and the estimate is -103.85 to -104.26 dBc/Hz over the corners.
+     - Row phase_noise_target (``model``), the stretch row phase_noise, and ``make tone`` for the dynamic conversion, within 0.4 dB of the static one at Vtune 0.2, 0.6 and 1.0 V (note "Quiet tail bias").
    * - 43
      - The model misses pushing, temperature, the top of the tuning range and the wake-up's TAILBIAS dip.
      - serious
@@ -318,8 +318,8 @@ and 54 to 56) with the search. Each of those stays open on the pending list.
    * - 44
      - A point at slow_cold settled 27.5 ns later than the bench's code 0 at Vtune 0.6 V.
      - minor
-     - A sweep over codes 0, 3, 4 and 7 and Vtune 0.2 to 1.0 V at slow_cold and slow_hot put the slowest settling at code 0 and Vtune 0.2 V (the note "Wake-up points"). The bench now runs code 0 at 0.2 V and code 7 at 1.0 V, one wake-up a run.
-     - Rows wakeup_time and wakeup_time_bottom.
+     - ``make wakeup-sweep`` over codes 0 and 7 and Vtune 0.2 to 1.0 V at slow_cold and slow_hot put the slowest settling at code 0 and Vtune 0.3 V, 125.9 ns at slow_cold, with 0.2 and 0.4 V within 1.3 ns (the note "Wake-up points"). The bench now runs code 0 at 0.3 V at every corner and code 7 at 1.0 V at the slow corners, one wake-up a run.
+     - Rows wakeup_time, ready_after_settle, wakeup_time_bottom and ready_after_settle_bottom; ``make wakeup-sweep``.
    * - 45
      - The band switch's eight fingers give side A five diffusion columns and side B four, about 8 fF more on TA over the bank.
      - minor

@@ -93,7 +93,7 @@ def wakeup(run, out, corner="tt"):
     bottom.set_yticks([])
     bottom.legend(fontsize=7, ncol=4, loc="lower left", bbox_to_anchor=(0.0, 1.0), frameon=False)
     bottom.set_xlabel("time (ns)")
-    figure.suptitle(f"Wake-up at {corner}: code 0 at Vtune 0.2 V, VTUNE behind 4 kOhm",
+    figure.suptitle(f"Wake-up at {corner}: code 0 at Vtune 0.3 V, VTUNE behind 4 kOhm",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "wakeup.png", dpi=110)

@@ -132,9 +132,17 @@ a time as the machine has cores, on one thread each, fits the parameters, writes
 VDD 1.14 and 1.26 V. The model's frequency is counted from its output edges.
 Transistor runs at the same points give ``freq_error_pct``, the largest error
 of either sign. Every frequency is read from 4.2 ns of transient after 2.8 ns
-of settling at a 2 ps step. At Vtune 0.2 V and fast_hot that read sits about
-11 MHz above the settled frequency (``make tuning-long``), which the model
-therefore carries too.
+of settling at a 4 ps step, and the trapezoidal rule's phase lag is taken out
+of it: a fixed step h turns a tank's frequency f into atan(pi f h) / (pi h),
+about 10 MHz low at 5.8 GHz and 4 ps, so the bench reports tan(pi f h) / (pi h)
+of what it reads. At tt, on twelve calibration points, these corrected reads
+sat 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and 1.7 to 2.0 MHz
+above the uncorrected 2 ps reads that the tuning bench gives (ngspice runs of
+two calibration decks, made while choosing the step, whose outputs were not
+kept). The bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a
+corner. At Vtune 0.2 V and fast_hot the read after 2.8 ns sits about 11 MHz
+above the settled frequency (``make tuning-long``), which the model therefore
+carries too.
 
 The bench also prints the phase-noise estimate of the stretch row
 (``model/phase_noise.py``). It is Leeson's expression with a noise factor

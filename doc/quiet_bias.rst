@@ -32,9 +32,10 @@ Design
   within 0.1 mV of REF, so the release leaves no DC across the resistor. The
   fine switch is 8 um: at 20 um its charge injection moved TAILBIAS by 0.65 mV
   at fast_hot.
-- **Sequencer.** The bias takes up to 123 ns to settle at slow_cold, against
-  119 ns at slow_hot before, so en_core now follows en_bias by six cycles
-  instead of five. Ready rises ten cycles after en_core, as before.
+- **Sequencer.** The bias takes up to 117.8 ns to settle at slow_cold
+  (row bias_start), against 118.7 ns at slow_hot before, within five cycles
+  only by 7 ns, so en_core now follows en_bias by six cycles instead of five.
+  Ready rises ten cycles after en_core, as before.
 - **Power-down.** Both OTAs' PMOS loads sit under a thick-oxide header. The
   loads are wide for drain room at slow_hot, and without the headers they leak
   3.4 uA at fast_hot. The headers' gates are wide, so a VDD-level inverter
@@ -117,12 +118,131 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/vco.toml`` on the extracted
-core, on the sources of the commit that last changed this note.
+core, within ``make check`` of commit 062a80c. The phase noise is the
+estimate at 1 MHz, at Vtune 0.2 V, which is the worst of 0.2, 0.6 and 1.0 V
+at every corner. The wake-up is code 0 at Vtune 0.3 V behind a 4 kOhm VTUNE
+source, from ``signoff sim --samples 0 signoff/vco.toml wakeup`` at that point
+on the sources of the commit that moved the bench there (note "Wake-up
+points"); the run above had code 0 at 0.2 V, 124.6 ns at slow_cold.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
 
-The dynamic check (``make tone``) puts a 1 mV tone at 10 MHz in series with
-TAILBIAS at tt, code 4, and reads the frequency deviation from 300 ns of
-settled oscillation.
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - phase noise at 1 MHz (dBc/Hz)
+     - at most -100
+     - -104.26
+     - -104.02
+     - -103.85
+     - -104.12
+   * - TAILBIAS's FM path (dBc/Hz)
+     -
+     - -106.34
+     - -106.24
+     - -108.26
+     - -106.69
+   * - TAILBIAS noise at 1 MHz (nV/rtHz)
+     -
+     - 6.21
+     - 5.02
+     - 7.04
+     - 7.87
+   * - settled conversion of TAILBIAS at 0.2 V (MHz/mV)
+     -
+     - -1.098
+     - -1.374
+     - -0.776
+     - -0.832
+   * - en_core to settled output (ns)
+     - at most 200
+     - 95.8
+     - 125.9
+     - 116.0
+     - 92.3
+   * - ready after the output settled (ns)
+     - at least 0
+     - 153.7
+     - 123.5
+     - 133.3
+     - 157.3
+   * - TAILBIAS within 0.5 % after en_bias (ns)
+     - at most 125
+     - 105.9
+     - 117.8
+     - 113.0
+     - 96.4
+   * - TAILBIAS's move after bias_fast falls (mV)
+     - at most 0.2
+     - 0.047
+     - 0.044
+     - 0.024
+     - 0.031
+   * - bias current over 100 ns after en_bias falls (% of running)
+     - at most 10
+     - 3.4
+     - 4.6
+     - 4.5
+     - 3.2
+   * - start-up margin
+     - at least 2.5
+     - 3.93
+     - 4.55
+     - 3.03
+     - 3.70
+   * - least output swing (mVpp)
+     - at least 500
+     - 1340
+     - 1199
+     - 1063
+     - 1411
+   * - supply pushing (MHz/V)
+     - at most 75
+     - 43.0
+     - 36.8
+     - 41.0
+     - 35.4
 
-TONE_TABLE
+Code 7 at Vtune 1.0 V settled in 103.4 and 106.8 ns at slow_cold and
+slow_hot, with ready 146.1 and 142.5 ns later. The supply power at tt is
+9.39 mW (aim 9.5 mW), 0.47 mW over the first release's 8.92 mW. Powered down,
+the supply draws 0.477 uA at fast_hot, and 0.483 uA with the logic pins driven
+from 1.08 V under VDD 1.32 V (``signoff/vco_crossings.toml``); the first
+release drew 0.331 uA from VDD-level pins, and the design review measured
+3.97 uA from 1.08 V ones. The estimate stays 0.7 to 1.2 dB short of the
+-105 dBc/Hz aim, with TAILBIAS's FM path still the largest at every corner and
+the gate returns or the bank returns next.
+
+The dynamic check (``make tone`` on commit 062a80c) puts a 1 mV tone at 10 MHz
+in series with TAILBIAS at tt, code 4, and reads the frequency deviation from
+300 ns of oscillation after 60 ns of settling. The static conversions are the
+model bench's at tt in ``make check`` of the same commit, and their sign, which
+says only that more tail current lowers the frequency, is left out. The two
+agree within 0.4 dB at every Vtune, inside the 3 dB that the estimate needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Vtune
+     - dynamic, 1 mV at 10 MHz (MHz/mV)
+     - static, settled runs of the model bench (MHz/mV)
+     - dynamic over static (dB)
+   * - 0.2 V
+     - 1.1102
+     - 1.0982
+     - +0.09
+   * - 0.6 V
+     - 0.3787
+     - 0.3947
+     - -0.36
+   * - 1.0 V
+     - 0.8934
+     - 0.8854
+     - +0.08
+

@@ -50,50 +50,58 @@ Three parts of the circuit depart from the words of the specification. None ease
 
 ## Results
 
-Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `make check` on a clean clone of commit b423e12, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS: every row is met but the stretch row, which gates nothing. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the same run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps and 10 ns tuning transients. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
+Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `make check` of commit 062a80c, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS, with every row met, the stretch row too. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the first release's run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps, 10 ns tuning transients and the unfiltered bias; it is empty for rows that did not exist then. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture and drives the logic pins from vdd_logic. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
 | oscillates_typical: the codes bracket 5.725 to 5.875 GHz, tt | at least 0 MHz | 223.4 MHz | tt | 301.4 MHz | met |
-| oscillates: the same at every corner | at least 0 MHz | 187.6 MHz | fast_hot | 230.3 MHz | met |
-| band_coverage: one code covers the band | at least 0 MHz | 68.6 MHz | fast_hot | 96.9 MHz | met |
-| code_overlap: adjacent codes overlap | at least 0 MHz | 275.8 MHz | fast_hot | 287.6 MHz | met |
-| output_swing into the mixer load | at least 400 mVpp | 1075 mVpp | slow_hot | 1087 mVpp | met |
-| startup_margin | at least 2 | 3.04 | slow_hot | 3.01 | met |
-| supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 45.1 MHz/V | tt | 52.4 MHz/V | met |
-| wakeup_time, code 0 at 0.6 V and code 7 at 1.0 V | at most 200 ns | 129.5 ns | slow_cold | 146.2 ns | met |
-| ready_after_settle | at least 0 ns | 120.1 ns | slow_cold | 103.5 ns | met |
-| powerdown_current | at most 1 uA | 0.331 uA | fast_hot | 0.332 uA | met |
-| supply_power | at most 12 mW | 8.92 mW | tt | 8.90 mW | met |
-| band_coverage_mismatch, 6 samples | at least 0 MHz | 92.6 MHz | tt | 96.9 MHz | met |
+| oscillates: the same at every corner | at least 0 MHz | 186.5 MHz | fast_hot | 230.3 MHz | met |
+| band_coverage: one code covers the band | at least 0 MHz | 64.1 MHz | fast_hot | 96.9 MHz | met |
+| code_overlap: adjacent codes overlap | at least 0 MHz | 266.0 MHz | fast_hot | 287.6 MHz | met |
+| output_swing into the mixer load | at least 400 mVpp | 1063 mVpp | slow_hot | 1087 mVpp | met |
+| startup_margin | at least 2 | 3.03 | slow_hot | 3.01 | met |
+| supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 43.0 MHz/V | tt | 52.4 MHz/V | met |
+| wakeup_time, code 0 at 0.3 V | at most 200 ns | 125.9 ns | slow_cold | | met |
+| ready_after_settle, code 0 at 0.3 V | at least 0 ns | 123.5 ns | slow_cold | | met |
+| powerdown_current | at most 1 uA | 0.477 uA | fast_hot | 0.332 uA | met |
+| supply_power | at most 12 mW | 9.39 mW | tt | 8.90 mW | met |
+| band_coverage_mismatch, 6 samples | at least 0 MHz | 99.2 MHz | tt | 96.9 MHz | met |
 | startup_margin_mismatch, 30 samples | at least 2 | 3.68 | tt | 3.89 | met |
 | model_agreement: model against transistors at held-out points | at most 1 % | 0.315 % | fast_hot | | met |
 | sequencer_bench: failures of the testbench around the model | at most 0 | 0 | Icarus | | met |
 | sequencer_reset: unknown outputs after reset | at most 0 | 0 | Icarus | | met |
 | flow_route: routing violations of the sequencer | at most 0 | 0 | OpenROAD | | met |
-| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 13.84 ns | OpenROAD | | met |
-| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.139 ns | OpenROAD | | met |
-| phase_noise (stretch), an estimate | at most -100 dBc/Hz | -80.8 dBc/Hz | slow_cold | | missed, listed |
+| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 13.83 ns | OpenROAD | | met |
+| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.146 ns | OpenROAD | | met |
+| phase_noise (stretch), an estimate | at most -100 dBc/Hz | -103.9 dBc/Hz | slow_hot | | met |
 
-The project's own rows in the same run hold the swing window, the supply feed, the PTAT loop's start-up and damping, and the model's aim.
+The wake-up rows run code 0 at Vtune 0.3 V, where a sweep over code and Vtune settles slowest (`doc/wakeup_points.rst`); the first release ran code 0 at 0.6 V and code 7 at 1.0 V in one run (129.5 and 120.1 ns at slow_cold). The sweep moved the point after the run above, which ran code 0 at 0.2 V (124.6 and 124.8 ns at slow_cold); the two wake-up rows' figures here are from `signoff sim --samples 0 signoff/vco.toml wakeup` at the new point, whose runs at slow_cold and slow_hot are those of the sweep. The project's own rows in the same run hold the wake-up at the band's bottom, the swing window, the supply feed, the code step, the bias's start-up, release, power-down and damping, and the aims for pushing, phase noise and the model.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
-| device_stress: peak VGS, VGD, gate-to-well and pair VDS | at most 1.5 V | 1.330 V | slow_cold | 1.323 V | met |
-| switch_node_floor: lowest band-switch node | at least -0.2 V | 0.038 V | slow_cold | 0.005 V | met |
-| feed_ripple: 2f ripple at the feed | at most 20 mV | 7.3 mV | slow_cold | 7.8 mV | met |
-| pushing_target | at most 75 MHz/V | 45.1 MHz/V | tt | 52.4 MHz/V | met |
+| wakeup_time_bottom: code 7 at 1.0 V, slow corners | at most 200 ns | 106.8 ns | slow_hot | | met |
+| ready_after_settle_bottom: code 7 at 1.0 V, slow corners | at least 0 ns | 142.5 ns | slow_hot | | met |
+| device_stress: peak VGS, VGD, gate-to-well and pair VDS | at most 1.5 V | 1.325 V | slow_cold | 1.323 V | met |
+| switch_node_floor: lowest band-switch node | at least -0.2 V | 0.043 V | slow_cold | 0.005 V | met |
+| bias_start: TAILBIAS within 0.5 % after en_bias | at most 125 ns | 117.8 ns | slow_cold | 117.6 ns | met |
+| bias_release: largest move of TAILBIAS after bias_fast falls | at most 0.2 mV | 0.047 mV | tt | | met |
+| bias_powerdown: the bias's mean current over 100 ns after en_bias falls | at most 10 % of running | 4.6 % | slow_cold | | met |
+| bias_loop_damping: overshoot of the PTAT loop's step response | at most 20 % | 4.8 % | slow_cold | 4.3 % | met |
+| code_step_floor: switch nodes 30 ns after a code step from 7 to 0 | at least -0.2 V | -0.021 V | slow_cold | -0.125 V | met |
+| code_step_stress: peak device voltage from the code step on | at most 1.5 V | 1.225 V | fast_hot | | met |
+| feed_ripple: 2f ripple at the feed | at most 20 mV | 5.8 mV | slow_cold | 7.8 mV | met |
+| pushing_target | at most 75 MHz/V | 43.0 MHz/V | tt | 52.4 MHz/V | met |
 | pushing_split: points without a conversion gain | at most 0 | 0 | | 0 | met |
-| startup_target at slow_hot | at least 2.5 | 3.04 | slow_hot | 3.01 | met |
-| output_swing_target at slow_hot | at least 500 mVpp | 1075 mVpp | slow_hot | 1087 mVpp | met |
-| code_step_floor: switch nodes 30 ns after a code step from 7 to 0 | at least -0.2 V | -0.004 V | slow_cold | -0.125 V | met |
-| bias_start: TAILBIAS within 0.5 % after en_bias | at most 125 ns | 118.7 ns | slow_hot | 117.6 ns | met |
-| bias_loop_damping: overshoot of the PTAT loop's step response | at most 20 % | 4.2 % | slow_cold | 4.3 % | met |
-| model_agreement_target at tt | at most 0.5 % | 0.179 % | tt | | met |
+| startup_target at slow_hot | at least 2.5 | 3.03 | slow_hot | 3.01 | met |
+| output_swing_target at slow_hot | at least 500 mVpp | 1063 mVpp | slow_hot | 1087 mVpp | met |
+| phase_noise_target: the stretch figure at every corner | at most -100 dBc/Hz | -103.9 dBc/Hz | slow_hot | | met |
+| model_agreement_target at tt | at most 0.5 % | 0.184 % | tt | | met |
 
-The phase-noise estimate misses the stretch row by about 19 dB, from the PTAT loop's noise on TAILBIAS through the varactor's amplitude-to-frequency conversion at Vtune 0.2 V (`doc/failure_phase_noise_tailbias.rst`). It gates nothing and stands in `signoff/pending`, with the fill marker that the kit's extraction cannot take. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 340 to 380 MHz of tuning per code.
+The phase-noise estimate at 1 MHz is -104.3, -104.0, -103.9 and -104.1 dBc/Hz at tt, slow_cold, slow_hot and fast_hot, worst at Vtune 0.2 V everywhere, against -80.8 in the first release. The tail's bias is filtered at 16 kHz behind a buffer (`doc/quiet_bias.rst`), and TAILBIAS's FM path is now -106.3 dBc/Hz at tt, still the largest; the design's aim of -105 is missed by 0.7 to 1.2 dB. The fill marker that the kit's extraction cannot take and the other open items stand in `signoff/pending`. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 336 to 374 MHz of tuning per code.
 
-The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench CI runs on the extracted core. In its last run the peak device stress was 1.396 V at fast_cold, the top of the range (code 0, Vtune 0.2 V) 5963.5 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5642.2 MHz at slow_bcs, so the band keeps about 85 MHz at each end there. `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 70.6 MHz (fast_hot_low) and bracketed by at least 82.8 MHz (slow_bcs).
+The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench, the stress over four mismatch samples at fast_cold and the powered-down current with the logic supply 0.24 V under VDD CI runs on the extracted core. In the same `make check` the peak device stress was 1.386 V at fast_cold and 1.409 V over the mismatch samples, the top of the range (code 0, Vtune 0.2 V) 5969.8 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5657.0 MHz at slow_bcs, so the band keeps 68 to 95 MHz at its ends there, and the powered-down current with the bits and enables at 1.08 V under VDD 1.32 V was 0.483 uA (fast_hot_logic_low). `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 63.9 MHz (fast_hot_logic_low) and bracketed by at least 68.0 MHz (slow_bcs), but for supply_power, which the specification states at tt alone: 12.46 mW at fast_hot_logic_low (1.32 V, 85 C), as at fast_hot.
+
+Two more planted circuit faults go with the bias. With the reference unit's gate left on at power-down the supply draws 51.4 uA at fast_hot, which row powerdown_current catches. With the headers and clamps driven from the thick-oxide input stage again, the bias draws 313 to 357 % of its running current over the 100 ns after en_bias falls, which row bias_powerdown catches.
 
 ### Model, sequencer and flow
 
@@ -116,6 +124,9 @@ make layout     # draws the core into build/layout/ and writes its wiring estima
 make extracted  # the core's extraction with its fingers merged, as the benches simulate it
 make rules      # LU.b and the wide-line spacing rules on the drawn core
 make crossings  # the full benches at the crossings, outside CI, into doc/crossings.rst
+make wakeup-sweep  # the wake-up over code and Vtune at the slow corners, outside CI (doc/wakeup_points.rst)
+make tone       # the dynamic check of the phase-noise estimate's conversion at tt, outside CI
+make tuning-long   # the tuning bench's slowest point run to 60 ns, outside CI
 make flow       # the stock OpenROAD flow on the sequencer into build/flow, with its slack and violations
 make model-params  # copies the model's fitted parameters of the last signoff run into model/params/
 make figures    # the datasheet's plots from the last signoff run and the drawn core
@@ -125,19 +136,22 @@ make figures    # the datasheet's plots from the last signoff run and the drawn 
 
 ## CPU time
 
-The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt`, with one thread a ngspice run. The Extracted column was measured on the extracted core: `tuning`, `pushing` and `model` on the sources of the commit that last changed this table, the others on commit eac2113 with the same circuit. The Schematic column was measured on commit 7c356b2, before the core was drawn. `stress` was timed at fast_cold in `signoff/vco_crossings.toml` on 10 ns transients, `wakeup` is the mean of its four corners (71.1 CPU-minutes in all), and `model` is the mean of its four corners run together on 8 cores (44.7 CPU-minutes in all). The flow and the sequencer's testbench take about 62 s and 30 s. The plan's figure is its estimate for one run of the bench at one corner.
+The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml BENCH --corner tt` on commit 062a80c, run side by side on 8 cores, with one thread a ngspice run. The Schematic column was measured on commit 7c356b2, the first release's schematic before the core was drawn, with the benches of then. `stress` was timed at fast_cold in `signoff/vco_crossings.toml`. `wakeup` ran both of its points at tt, 597 s, and the table gives half. The flow and the sequencer's testbench take about 62 s and 30 s. The plan's figure is its estimate for one run of the bench at one corner.
 
 | Bench | One run | Extracted | Schematic | Plan |
 |---|---|---|---|---|
 | `line` | one AC sweep | 1 s | 0.1 s | not estimated |
-| `tuning` | 16 transients of 5.2 ns kept out of 8 ns (10 ns on the schematic) | 157 s | 98 s | 3 min |
-| `startup` | 16 AC sweeps | 23 s | 6 s | 0.5 min |
-| `pushing` | 36 transients of 8 ns (10 ns on the schematic) | 346 s | 276 s | 1 min (6 transients) |
-| `wakeup` | one 1.14 us transient with two wake-ups and the sequencer in d_cosim | about 1070 s | 937 s | 8 min |
+| `tuning` | 15 transients of 8 ns and one of 30 ns at a 2 ps step, read in their last 5.2 ns | 204 s | 98 s | 3 min |
+| `startup` | 32 AC sweeps (8 codes at Vtune 0.2, 0.4, 0.6 and 1.0 V) | 19 s | 6 s | 0.5 min |
+| `pushing` | 36 transients of 8 ns at a 4 ps step | 245 s | 276 s | 1 min (6 transients) |
+| `wakeup` | one 470 ns transient at a 4 ps step, one wake-up with the sequencer's edges | about 300 s | 937 s (two wake-ups, sequencer in d_cosim) | 8 min |
 | `powerdown` | two 200 ns transients | 5 s | 2 s | within 20 min shared with the model, sequencer and flow |
 | `biasstart` | two 500 ns transients at a 20 ps step, core off | 99 s | 69 s | not estimated |
-| `codestep` | one 110 ns transient | 146 s | 84 s | not estimated |
-| `stress` | 4 transients of 10 ns | 61 s | 25 s | not estimated |
-| `model` | 67 transients of 7.1 ns, one quiet 800 ns transient, one AC sweep, Icarus, three noise points | about 670 s | | within 20 min shared with the sequencer and flow |
+| `codestep` | one 60 ns transient at a 2 ps step | 79 s | 84 s | not estimated |
+| `release` | one 80.3 us transient of the bias alone, core off | 10 s | | not estimated |
+| `stress` | 4 transients of 8 ns | 48 s | 25 s | not estimated |
+| `model` | 66 transients of 7.1 ns at a 4 ps step, six of 44.3 ns, one quiet 800 ns transient, two AC sweeps, Icarus, three noise points | 643 s | | within 20 min shared with the sequencer and flow |
 
-Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key). The wake-up still dominates, so it now runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. A 2 ps run of it at tt did not finish within its 25-minute time-out. The tuning and pushing transients were then cut from 10 to 8 ns, since the frequency read in the last 5 ns moves by under 2 MHz between the two. `make signoff`, which runs the three configurations side by side, took 189.2 CPU-minutes, or 27.2 minutes on 8 cores, with four of the model bench's ngspice runs at once. Before the model, the flow and the sequencer's testbench, `signoff run signoff/vco.toml` took 153.3 CPU-minutes, or 20.4 minutes, against 121.6 CPU-minutes and 19.5 minutes on the schematic.
+Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key).
+
+The wake-up runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. The model's transients also run at 4 ps, with that error taken out of each frequency by the rule's own formula: at tt its corrected reads sit 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and the bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a corner. The tuning and codestep benches keep a 2 ps step, because they give the band's absolute figures and peak voltages. Every oscillating transient deck uses the KLU solver, which took about a fifth off each and gave the same frequencies; the noise decks and the quiet-state deck keep Sparse 1.3. Every operating point goes to gmin stepping at once (`noopiter`), which found the same points in a third of the time. The second release's quiet bias made every transient slower, by its two OTAs, and added the `release` bench and the wake-up's second point; the wake-up's move from two wake-ups in d_cosim to one with fixed edges paid for them. In `make check` of commit 062a80c the whole test took 26.8 minutes on 8 cores and 182.9 CPU-minutes, with SIGNOFF PASS for all three configurations.
