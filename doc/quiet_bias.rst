@@ -118,12 +118,12 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/vco.toml`` on the extracted
-core, within ``make check`` of commit 062a80c. The phase noise is the
-estimate at 1 MHz, at Vtune 0.2 V, which is the worst of 0.2, 0.6 and 1.0 V
-at every corner. The wake-up is code 0 at Vtune 0.3 V behind a 4 kOhm VTUNE
-source, from ``signoff sim --samples 0 signoff/vco.toml wakeup`` at that point
-on the sources of the commit that moved the bench there (note "Wake-up
-points"); the run above had code 0 at 0.2 V, 124.6 ns at slow_cold.
+core, within ``.ci/run`` on a clean clone of commit c43fac4. The phase noise
+is the estimate at 1 MHz, at Vtune 0.2 V, which is the worst of 0.2, 0.6 and
+1.0 V at every corner. The wake-up is code 0 at Vtune 0.3 V behind a 4 kOhm
+VTUNE source (note "Wake-up points"). ``make check`` of commit 062a80c printed
+the same figures, but ran the wake-up at code 0 and 0.2 V (124.6 ns at
+slow_cold).
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,18 @@ release drew 0.331 uA from VDD-level pins, and the design review measured
 3.97 uA from 1.08 V ones. The estimate stays 0.7 to 1.2 dB short of the
 -105 dBc/Hz aim, with TAILBIAS's FM path still the largest at every corner and
 the gate returns or the bank returns next.
+
+The wake-up bench prints ``tailbias_dip_mv``, the deepest fall of TAILBIAS
+after en_core averaged over whole tank periods, and ``tailbias_ripple_mvpp``,
+the 2f ripple that the running tank puts on TAILBIAS through the tail's
+gate-drain capacitance, read apart once the tank has settled. In the first
+release a crossing at logic_high read 148 to 171 mV of "dip" against 23 to 27
+mV at logic_low: that was the ripple, read with the dip. Now the two crossings
+read 143.6 and 144.7 mV, and the corners and the sweep's points 100 to 203 mV.
+The dip is real and short: en_core's edge forms the tail's channel, whose
+charge the buffer gives back within about 5 ns (TAILBIAS 9 mV under its level
+before en_core 5 ns after it at tt, 20 mV at fast_hot, in the runs at code 0
+and Vtune 0.3 V). The settled ripple is 3.3 to 8.3 mVpp.
 
 The dynamic check (``make tone`` on commit 062a80c) puts a 1 mV tone at 10 MHz
 in series with TAILBIAS at tt, code 4, and reads the frequency deviation from

@@ -4,7 +4,7 @@ tayline-vco is a 5.8 GHz LC VCO hard macro on IHP SG13G2, the transmitter and LO
 
 Every figure below names its source:
 
-- **extracted**: transistors, with the drawn core as Magic extracts it (capacitance) and the layout script's wiring estimate beside the line. These come from `make check` of commit 062a80c, whose sign-off run is `signoff run signoff/vco.toml` (SIGNOFF PASS, every row met, the stretch row too).
+- **extracted**: transistors, with the drawn core as Magic extracts it (capacitance) and the layout script's wiring estimate beside the line. These come from `.ci/run` on a clean clone of commit c43fac4, whose sign-off run is `signoff run signoff/vco.toml` (SIGNOFF PASS, every row met, the stretch row too); `make check` of commit 062a80c printed the same figures but for the wake-up, whose point moved after it.
 - **model**: the real-number model, fitted at each corner by the model bench of the same run.
 - **logic**: Icarus Verilog and the stock OpenROAD flow, in the same run.
 - **estimate**: a hand estimate or a noise estimate, labelled as such where it stands.
