@@ -54,14 +54,15 @@ Rtb vdd tb 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tailbias) v(en_bias) v(bias_fast) v(vdd) i(vsupply)
+save v(tailbias) v(en_bias) v(bias_fast) v(en_core) v(vdd) i(vsupply)
 * The filter's time constant is 10 to 20 us over the corners, so the run spans
 * four or more of them, at a coarse step once the precharge is over.
 tran 0.1n 80.3u 0 20n
 let tailbias = v(tailbias)
 let en_bias = v(en_bias)
 let bias_fast = v(bias_fast)
+let en_core = v(en_core)
 let vdd = v(vdd)
 let idd = -i(vsupply)
-wrdata release.txt tailbias en_bias bias_fast vdd idd
+wrdata release.txt tailbias en_bias bias_fast en_core vdd idd
 .endc

@@ -423,3 +423,35 @@ says, and the rest is stated in the note "Quiet tail bias".
      - minor
      - Not changed. 1 mV on TAILBIAS is about 1 MHz at Vtune 0.2 V, inside the band margins.
      - Rows band_coverage_mismatch and startup_margin_mismatch.
+
+Seventh review
+--------------
+
+The second release's changes were read again against their runs: the bias
+netlist against its size comments, each bench against the row that it feeds,
+and the figures of the documents against the runs that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - In power-down the supply nodes of the buffer and the helper (BUFV, HELPV) had no DC path behind their off headers. ngspice's KLU put them at 0.96 V and Sparse 1.3 at 0.3 mV, so every bench that starts powered down started from a state that the solver chose, and the quiet-state fit failed at slow_cold under KLU. The first fix changed the deck's solver instead.
+     - minor
+     - Two minimum-size clamps on EN_OFF hold both nodes at 0 V. Both solvers now give the same powered-down point, to 0.2 mV at every node (failure note on the quiet-state fit). They add a short crossing current at power-down, within row bias_powerdown.
+     - Rows bias_start, bias_powerdown, powerdown_current and the model's rows; the planted fault headers_slow_off moves the clamps too.
+   * - 63
+     - The release bench read the running current a fixed 25 ns before en_bias fell, the sequencer's period typed in its post script rather than read from the run.
+     - minor
+     - The bench records en_core, and the post script reads the running current before en_core's fall, failing if it does not fall once.
+     - ``tests/test_release.py``.
+   * - 64
+     - The wake-up note put the settling's peak on Kv, which the same runs put highest between 0.4 and 0.6 V, not at 0.3 V.
+     - minor
+     - The note states what the sweep shows and what it does not separate.
+     - Note "Wake-up points".

@@ -161,10 +161,10 @@ estimate's Vtune, not from the fitted curve, because a fit that cannot follow
 the circuit (as under the planted bank fault) can leave that curve flat. It is an estimate, since ngspice has no periodic noise
 analysis. The check that the kit's poly resistors make their thermal noise in
 ``.noise`` runs each time, and every noise deck uses Sparse 1.3 (KLU stops
-``.noise``), while the oscillating transient decks use KLU. The quiet-state
-deck keeps Sparse 1.3 and takes Gear's rule: under the trapezoidal rule the
-varactor gates rang by about 40 uV from step to step on their 2 mV decay, and
-the fit of its time constant failed at slow_cold.
+``.noise``), while the transient decks use KLU. The quiet-state deck takes
+Gear's rule: under the trapezoidal rule the varactor gates ring by about 40 uV
+from step to step on their 2 mV decay, and the fit of its time constant sat
+at a residual of 0.086 against its bound of 0.1 at slow_cold.
 
 ``make model-params`` copies the four parameter files of the last
 ``signoff run signoff/vco.toml`` into ``model/params/``. The sequencer's

@@ -41,7 +41,9 @@ Design
   3.4 uA at fast_hot. The headers' gates are wide, so a VDD-level inverter
   (EN_OFF) drives them and the clamps. Driven from the input stage instead,
   they turned off over 60 to 90 ns while the clamps already pulled the OTAs'
-  nodes down, and the bias drew 3 to 6 mA through that time.
+  nodes down, and the bias drew 3 to 6 mA through that time. Two more clamps
+  hold the OTAs' supply nodes behind the headers at 0 V, which otherwise had
+  no DC path in power-down (failure note on the quiet-state fit).
 - **Inputs.** Every logic pin that reaches a PMOS gate enters through an
   inverter with a thick-oxide PMOS, which draws 2 nA at VSG 0.24 V where a
   thin-oxide one draws 0.6 uA (ff, 85 C). A second inverter gives the

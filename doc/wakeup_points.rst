@@ -58,12 +58,17 @@ Every run raised ready after the output had settled, by 123.5 ns or more.
      - 98.8
      - 106.8
 
-The amplitude is within 1 dB well before the frequency is within 1 MHz, so
-the settling is the frequency's: the varactors' gates and VTUNE recover the
-charge that the ring-up moves, and the frequency follows them by Kv, which is
-largest between 0.2 and 0.4 V. Code 0 settles slowest there, with a plateau
-of 1.3 ns between 0.2 and 0.4 V at slow_cold, and its peak is at 0.3 V at both
-corners.
+Code 0 settles slowest between 0.2 and 0.4 V, with a plateau of 1.3 ns at
+slow_cold, and its peak is at 0.3 V at both corners. The sweep prints no
+figure that separates the causes. The settling is longest where the tail
+current's conversion to frequency is large, while TAILBIAS still moves after
+en_core (note "Quiet tail bias", coarse precharge): the model bench at
+slow_cold reads 1.37, 0.50 and 0.98 MHz/mV at Vtune 0.2, 0.6 and 1.0 V. It
+does not follow Kv, which the same runs put highest between 0.4 and 0.6 V
+(about 790 MHz/V against 500 MHz/V between 0.2 and 0.3 V, from the final
+frequencies of the code 0 runs at slow_cold). In the earlier sweep below the
+amplitude was within 1 dB by about 56 ns, well before the frequency was
+within 1 MHz.
 
 An earlier sweep was made while designing, on the bias before its headers
 were driven from VDD level, with VTUNE behind 1 kOhm and five cycles before

@@ -165,6 +165,8 @@ XMcr REF EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMcg REFG EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size
 XMcb BUFBIAS EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, also stops the buffer sinks
 XMcv VOFF EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size, discharges the string
+XMcbv BUFV EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum size; behind its off header the buffer's supply node had no DC path, and ngspice's two solvers put it at 0.96 V and 0.3 mV
+XMchv HELPV EN_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as XMcbv, for the helper
 
 * WIRING
 XPd BUFBIAS VSS cparasitic c=10f    $ wire estimate

@@ -46,12 +46,10 @@ STEP_PS = 4
 
 # The conversions of the phase-noise estimate keep growing for about 50 ns
 # after start-up, while the varactor gates settle to the swing (three of their
-# 15 ns time constants), so their runs are read after 40 ns. They are
-# differences between runs at nearly one frequency, so a 4 ps step, whose
-# frequency error is common to both, serves.
+# 15 ns time constants), so their runs are read after 40 ns, at the step of
+# the calibration runs.
 NOISE_SETTLE_S = 40e-9
 NOISE_RUN_S = 44.3e-9
-NOISE_STEP_PS = 4
 
 
 class BenchError(Exception):
@@ -378,8 +376,7 @@ def measure(folder):
     calibrated = {p["tune"]: p for p in calibration if p["code"] == STEP_CODE and p["supply"] == supply}
     noise_folder = folder / "noise"
     noise_folder.mkdir(exist_ok=True)
-    settled = run_points(noise_folder, env, "settled", noise_points, NOISE_RUN_S, NOISE_SETTLE_S,
-                         NOISE_STEP_PS)
+    settled = run_points(noise_folder, env, "settled", noise_points, NOISE_RUN_S, NOISE_SETTLE_S)
     centre = {p["tune"]: p for p in settled if not p["tail"]}
     tail_stepped = {p["tune"]: p for p in settled if p["tail"]}
     string_stepped = {p["tune"]: p for p in run_points(folder, env, "steps", string_points)}

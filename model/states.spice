@@ -31,12 +31,12 @@ Vtune tune 0 pwl(0 0.6 {t_tune} 0.6 {t_tune+100p} 0.61)
 Rtune tune vtune 1k
 
 * SOLVER
-* Gear's rule, since the core is off and nothing here oscillates. The
-* trapezoidal rule left the varactor gates ringing by about 40 uV from step to
-* step at slow_cold, on a 2 mV decay whose time constant is read, and the fit
-* failed there. The sparse solver, not KLU: with KLU the powered-down bias
-* settled at another point (3.0 against 0.29 nA at slow_cold), from which the
-* bias then took 14 % longer to settle.
+* KLU, as in the oscillator benches, and Gear's rule, since the core is off
+* and nothing here oscillates. The trapezoidal rule leaves the varactor gates
+* ringing by about 40 uV from step to step at slow_cold, on the 2 mV decay whose
+* time constant is read, and the fit's residual sat at 0.086 against its bound
+* of 0.1; under Gear's rule it is 0.002.
+.option klu
 .option method=gear
 
 * MACRO AND LOAD

@@ -13,10 +13,11 @@ RUNNING_A = 0.62e-3
 OFF_A = 0.4e-6  # powered down
 OFF_TAU = 2e-9
 SPAN = 100e-9
+CORE_LEAD = 25e-9  # en_core falls a cycle before en_bias
 
 
 def write_run(folder, jump, before=0.05e-3, end=END, fast_falls=1, spike=None, off_before_release=False,
-              running=RUNNING_A):
+              running=RUNNING_A, core_lead=CORE_LEAD):
     off = RELEASE - 100e-9 if off_before_release else end - TAIL_AFTER_OFF
     # fine around the edges, as the simulator steps there, and coarse between
     # on one integer grid of FINE, so that no two times print alike
@@ -41,7 +42,8 @@ def write_run(folder, jump, before=0.05e-3, end=END, fast_falls=1, spike=None, o
     idd = np.where(time < START, OFF_A, idd)
     write_table(folder / "release.txt", {
         "time": time, "tailbias": tailbias, "en_bias": np.where((time > START) & (time < off), 1.2, 0.0),
-        "bias_fast": fast, "vdd": np.full_like(time, 1.2), "idd": idd})
+        "bias_fast": fast, "en_core": np.where((time > RELEASE - 200e-9) & (time < off - core_lead), 1.2, 0.0),
+        "vdd": np.full_like(time, 1.2), "idd": idd})
     return folder
 
 
@@ -109,7 +111,25 @@ def test_second_fall_fails(tmp_path):
     assert_fails(run_script("release.py", write_run(tmp_path, 0.1e-3, fast_falls=2)), "must fall once")
 
 
-@pytest.mark.parametrize("column", ["bias_fast", "idd"])
+def test_core_that_never_falls_fails(tmp_path):
+    assert_fails(run_script("release.py", write_run(tmp_path, 0.1e-3, core_lead=-1.0)),
+                 "en_core must fall once before en_bias")
+
+
+def test_running_current_is_read_before_en_core_falls(tmp_path):
+    # The bias's fine phase ends with en_core; the current after it is not the running one.
+    run = write_run(tmp_path, 0.1e-3, core_lead=75e-9)
+    table = np.loadtxt(run / "release.txt", skiprows=1)
+    header = (run / "release.txt").read_text().splitlines()[0].split()
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    off = END - TAIL_AFTER_OFF
+    columns["idd"] = np.where((columns["time"] > off - 75e-9) & (columns["time"] < off), 2 * RUNNING_A,
+                              columns["idd"])
+    write_table(run / "release.txt", columns)
+    assert figures(run_script("release.py", run))["running_ma"] == pytest.approx(RUNNING_A * 1e3, abs=1e-4)
+
+
+@pytest.mark.parametrize("column", ["bias_fast", "en_core", "idd"])
 def test_missing_column_fails(tmp_path, column):
     write_run(tmp_path, 0.1e-3)
     drop_column(tmp_path / "release.txt", column)

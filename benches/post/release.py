@@ -6,14 +6,13 @@ import numpy as np
 import vcomeas
 from vcomeas import MeasurementError
 
-COLUMNS = ("tailbias", "en_bias", "bias_fast", "vdd", "idd")
+COLUMNS = ("tailbias", "en_bias", "bias_fast", "en_core", "vdd", "idd")
 FINAL_SPAN_S = 5e-6  # the final value is the mean over the last span before the power-down
 AFTER_RELEASE_S = 20e-9  # the buffer has taken the release back by then
 MIN_AFTER_S = 60e-6  # four of the slowest filter time constants
 BEFORE_S = 5e-9
 RUNNING_SPAN_S = 20e-9  # the running current is the mean over this span before en_core falls
 POWER_DOWN_SPAN_S = 100e-9  # the sequencer's power-down order, four cycles
-CORE_LEAD_S = 25e-9  # en_core falls a cycle before en_bias
 
 
 def edges(table, name, rising):
@@ -48,7 +47,12 @@ def measure(folder):
 
     # The supply current over the power-down against the running current, read
     # before en_core falls, which the bias sees as the end of its fine phase.
-    core_off = power_down - CORE_LEAD_S
+    core_falls = edges(table, "en_core", False)
+    core_falls = core_falls[core_falls < power_down]
+    if len(core_falls) != 1 or power_down - core_falls[0] < RUNNING_SPAN_S:
+        raise MeasurementError(f"{table.path}: en_core must fall once before en_bias, at least "
+                               f"{RUNNING_SPAN_S * 1e9:g} ns after the running current's span began")
+    core_off = core_falls[0]
     running = vcomeas.time_mean(time, table["idd"], core_off - RUNNING_SPAN_S, core_off)
     if running <= 0:
         raise MeasurementError(f"{table.path}: no running supply current before the power-down")

@@ -141,7 +141,7 @@ The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml B
 | Bench | One run | Extracted | Schematic | Plan |
 |---|---|---|---|---|
 | `line` | one AC sweep | 1 s | 0.1 s | not estimated |
-| `tuning` | 15 transients of 8 ns and one of 30 ns at a 2 ps step, read in their last 5.2 ns | 204 s | 98 s | 3 min |
+| `tuning` | 15 transients of 8 ns and one of 30 ns at a 2 ps step, kept from 2.8 ns and read in their last 5 ns | 204 s | 98 s | 3 min |
 | `startup` | 32 AC sweeps (8 codes at Vtune 0.2, 0.4, 0.6 and 1.0 V) | 19 s | 6 s | 0.5 min |
 | `pushing` | 36 transients of 8 ns at a 4 ps step | 245 s | 276 s | 1 min (6 transients) |
 | `wakeup` | one 470 ns transient at a 4 ps step, one wake-up with the sequencer's edges | about 300 s | 937 s (two wake-ups, sequencer in d_cosim) | 8 min |
@@ -154,4 +154,4 @@ The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml B
 
 Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key).
 
-The wake-up runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. The model's transients also run at 4 ps, with that error taken out of each frequency by the rule's own formula: at tt its corrected reads sit 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and the bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a corner. The tuning and codestep benches keep a 2 ps step, because they give the band's absolute figures and peak voltages. Every oscillating transient deck uses the KLU solver, which took about a fifth off each and gave the same frequencies; the noise decks and the quiet-state deck keep Sparse 1.3. Every operating point goes to gmin stepping at once (`noopiter`), which found the same points in a third of the time. The second release's quiet bias made every transient slower, by its two OTAs, and added the `release` bench and the wake-up's second point; the wake-up's move from two wake-ups in d_cosim to one with fixed edges paid for them. `make check` of commit 062a80c took 26.8 minutes on 8 cores and 182.9 CPU-minutes, and the clean-clone `.ci/run` of commit c43fac4 26.9 minutes and 183.0 CPU-minutes.
+The wake-up runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. The model's transients also run at 4 ps, with that error taken out of each frequency by the rule's own formula: at tt its corrected reads sit 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and the bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a corner. The tuning and codestep benches keep a 2 ps step, because they give the band's absolute figures and peak voltages. Every oscillating transient deck uses the KLU solver, which took about a fifth off each and gave the same frequencies; the noise decks keep Sparse 1.3, and the quiet-state deck takes Gear's rule. Every operating point goes to gmin stepping at once (`noopiter`), which found the same points in a third of the time. The second release's quiet bias made every transient slower, by its two OTAs, and added the `release` bench and the wake-up's second point; the wake-up's move from two wake-ups in d_cosim to one with fixed edges paid for them. `make check` of commit 062a80c took 26.8 minutes on 8 cores and 182.9 CPU-minutes, and the clean-clone `.ci/run` of commit c43fac4 26.9 minutes and 183.0 CPU-minutes.
