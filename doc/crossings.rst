@@ -21,19 +21,19 @@ held to its limit at every crossing.
      - Value at each crossing
    * - oscillates_typical
      - at least 0 MHz
-     - fast_cold: 210.5285 (met); fast_hot_low: 186.9547 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 186.2458 (met)
+     - fast_cold: 210.5301 (met); fast_hot_low: 186.9548 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5764 (met); fast_hot_logic_low: 186.2459 (met)
    * - oscillates
      - at least 0 MHz
-     - fast_cold: 210.5285 (met); fast_hot_low: 186.9547 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 186.2458 (met)
+     - fast_cold: 210.5301 (met); fast_hot_low: 186.9548 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5764 (met); fast_hot_logic_low: 186.2459 (met)
    * - band_coverage
      - at least 0 MHz
-     - fast_cold: 94.4693 (met); fast_hot_low: 67.9878 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 63.8818 (met)
+     - fast_cold: 94.4693 (met); fast_hot_low: 67.9879 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5764 (met); fast_hot_logic_low: 63.8819 (met)
    * - band_coverage_mismatch
      - at least 0 MHz
-     - fast_cold: 94.4693 (met); fast_hot_low: 67.9878 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5779 (met); fast_hot_logic_low: 63.8818 (met)
+     - fast_cold: 94.4693 (met); fast_hot_low: 67.9879 (met); slow_bcs: 67.9747 (met); fast_wcs: 87.5764 (met); fast_hot_logic_low: 63.8819 (met)
    * - code_overlap
      - at least 0 MHz
-     - fast_cold: 298.8600 (met); fast_hot_low: 269.3780 (met); slow_bcs: 306.3489 (met); fast_wcs: 305.5787 (met); fast_hot_logic_low: 266.0235 (met)
+     - fast_cold: 298.8615 (met); fast_hot_low: 269.3770 (met); slow_bcs: 306.3495 (met); fast_wcs: 305.5777 (met); fast_hot_logic_low: 266.0299 (met)
    * - output_swing
      - at least 400 mV
      - fast_cold: 1605.24 (met); fast_hot_low: 1301.19 (met); slow_bcs: 1224.85 (met); fast_wcs: 1363.85 (met); fast_hot_logic_low: 1412.39 (met)
@@ -57,10 +57,10 @@ held to its limit at every crossing.
      - logic_low: 92.216 (met); logic_high: 100.551 (met)
    * - powerdown_current
      - at most 1 uA
-     - fast_cold: 0.0518 (met); fast_hot_low: 0.3811 (met); slow_bcs: 0.0194 (met); fast_wcs: 0.0518 (met); fast_hot_logic_low: 0.4832 (met)
+     - fast_cold: 0.0521 (met); fast_hot_low: 0.3816 (met); slow_bcs: 0.0199 (met); fast_wcs: 0.0520 (met); fast_hot_logic_low: 0.4843 (met)
    * - crossing_powerdown_current
      - at most 1 uA
-     - fast_cold: 0.0518 (met); fast_hot_low: 0.3811 (met); slow_bcs: 0.0194 (met); fast_wcs: 0.0518 (met); fast_hot_logic_low: 0.4832 (met)
+     - fast_cold: 0.0521 (met); fast_hot_low: 0.3816 (met); slow_bcs: 0.0199 (met); fast_wcs: 0.0520 (met); fast_hot_logic_low: 0.4843 (met)
    * - supply_power
      - at most 12 mW
      - fast_cold: 10.2607 (met); fast_hot_low: 9.5956 (met); slow_bcs: 8.5169 (met); fast_wcs: 9.3117 (met); fast_hot_logic_low: 12.4574 (missed)
@@ -78,7 +78,7 @@ held to its limit at every crossing.
      - fast_cold: -0.0202 (met); fast_hot_low: 0.0716 (met); slow_bcs: 0.0951 (met); fast_wcs: 0.0126 (met); fast_hot_logic_low: 0.0678 (met)
    * - feed_ripple
      - at most 20 mV
-     - fast_cold: 5.153 (met); fast_hot_low: 4.407 (met); slow_bcs: 5.489 (met); fast_wcs: 5.211 (met); fast_hot_logic_low: 4.315 (met)
+     - fast_cold: 5.154 (met); fast_hot_low: 4.405 (met); slow_bcs: 5.494 (met); fast_wcs: 5.220 (met); fast_hot_logic_low: 4.312 (met)
    * - crossing_stress
      - at most 1.5 V
      - fast_cold: 1.3863 (met); fast_hot_low: 1.2998 (met); slow_bcs: 1.3118 (met); fast_wcs: 1.3153 (met); fast_hot_logic_low: 1.3152 (met)
@@ -90,16 +90,16 @@ held to its limit at every crossing.
      - fast_cold: -0.0202 (met); fast_hot_low: 0.0716 (met); slow_bcs: 0.0951 (met); fast_wcs: 0.0126 (met); fast_hot_logic_low: 0.0678 (met)
    * - crossing_feed_ripple
      - at most 20 mV
-     - fast_cold: 5.187 (met); fast_hot_low: 4.372 (met); slow_bcs: 5.576 (met); fast_wcs: 5.174 (met); fast_hot_logic_low: 4.328 (met)
+     - fast_cold: 5.187 (met); fast_hot_low: 4.372 (met); slow_bcs: 5.582 (met); fast_wcs: 5.182 (met); fast_hot_logic_low: 4.325 (met)
    * - crossing_output_swing
      - at least 400 mV
      - fast_cold: 1605.24 (met); fast_hot_low: 1301.19 (met); slow_bcs: 1224.85 (met); fast_wcs: 1363.85 (met); fast_hot_logic_low: 1412.39 (met)
    * - crossing_top_code
      - at least 5875 MHz
-     - fast_cold: 6095.1706 (met); fast_hot_low: 6087.0783 (met); slow_bcs: 6229.9116 (met); fast_wcs: 5969.8123 (met); fast_hot_logic_low: 6092.5085 (met)
+     - fast_cold: 6095.1705 (met); fast_hot_low: 6087.0794 (met); slow_bcs: 6229.9109 (met); fast_wcs: 5969.8118 (met); fast_hot_logic_low: 6092.5087 (met)
    * - crossing_bottom_code
      - at most 5725 MHz
-     - fast_cold: 5512.5337 (met); fast_hot_low: 5538.0453 (met); slow_bcs: 5657.0253 (met); fast_wcs: 5340.8885 (met); fast_hot_logic_low: 5538.7542 (met)
+     - fast_cold: 5512.5337 (met); fast_hot_low: 5538.0452 (met); slow_bcs: 5657.0253 (met); fast_wcs: 5340.8885 (met); fast_hot_logic_low: 5538.7541 (met)
 
 Bench stress
 ------------
@@ -114,29 +114,29 @@ Bench stress
      - fast_wcs
      - fast_hot_logic_low
    * - f_c0_v200_mhz
-     - 6095.1706
-     - 6087.0783
-     - 6229.9116
-     - 5969.8123
-     - 6092.5085
+     - 6095.1705
+     - 6087.0794
+     - 6229.9109
+     - 5969.8118
+     - 6092.5087
    * - f_c0_v1000_mhz
-     - 5727.9402
+     - 5727.9401
      - 5755.4284
-     - 5862.2724
-     - 5585.4213
+     - 5862.2723
+     - 5585.4214
      - 5761.9076
    * - f_c7_v200_mhz
-     - 5849.9198
-     - 5845.6329
-     - 5993.5997
-     - 5686.3497
-     - 5844.0677
+     - 5849.9196
+     - 5845.6330
+     - 5993.5996
+     - 5686.3496
+     - 5844.0698
    * - f_c7_v1000_mhz
      - 5512.5337
-     - 5538.0453
+     - 5538.0452
      - 5657.0253
      - 5340.8885
-     - 5538.7542
+     - 5538.7541
    * - swing_c0_v200_mvpp
      - 1700.94
      - 1413.04
@@ -150,7 +150,7 @@ Bench stress
      - 1363.85
      - 1412.39
    * - swing_c7_v200_mvpp
-     - 1821.15
+     - 1821.14
      - 1514.15
      - 1377.11
      - 1624.90
@@ -176,9 +176,9 @@ Bench stress
    * - feed_ripple_mv
      - 5.187
      - 4.372
-     - 5.576
-     - 5.174
-     - 4.328
+     - 5.582
+     - 5.182
+     - 4.325
    * - stress_buf_ds_n_v
      - 1.0815
      - 0.9293
@@ -391,105 +391,105 @@ Bench tuning
      - fast_wcs
      - fast_hot_logic_low
    * - f_c0_v200_mhz
-     - 6085.5285
-     - 6077.9734
-     - 6226.3071
-     - 5962.5779
-     - 6083.1928
+     - 6085.5301
+     - 6077.9733
+     - 6226.3070
+     - 5962.5764
+     - 6083.1973
    * - f_c0_v1000_mhz
-     - 5727.9402
+     - 5727.9401
      - 5755.4284
-     - 5862.2724
-     - 5585.4213
+     - 5862.2723
+     - 5585.4214
      - 5761.9076
    * - f_c1_v200_mhz
-     - 6047.0366
-     - 6040.0131
-     - 6188.1728
-     - 5918.5476
-     - 6044.3339
+     - 6047.0392
+     - 6040.0118
+     - 6188.1732
+     - 5918.5463
+     - 6044.3382
    * - f_c1_v1000_mhz
      - 5694.3949
-     - 5721.5808
-     - 5829.5787
+     - 5721.5807
+     - 5829.5786
      - 5547.6492
      - 5727.3014
    * - f_c2_v200_mhz
-     - 6010.0561
-     - 6003.9112
-     - 6152.3603
-     - 5875.7006
-     - 6007.1577
+     - 6010.0578
+     - 6003.9099
+     - 6152.3608
+     - 5875.6984
+     - 6007.1615
    * - f_c2_v1000_mhz
      - 5662.1496
      - 5689.2777
      - 5798.6246
-     - 5511.1082
-     - 5694.1301
+     - 5511.1083
+     - 5694.1300
    * - f_c3_v200_mhz
-     - 5973.6585
-     - 5968.0692
-     - 6116.7544
-     - 5833.7508
-     - 5970.4419
+     - 5973.6602
+     - 5968.0679
+     - 6116.7545
+     - 5833.7498
+     - 5970.4472
    * - f_c3_v1000_mhz
      - 5630.5307
-     - 5657.0122
-     - 5767.8187
-     - 5475.0581
-     - 5661.1182
+     - 5657.0121
+     - 5767.8186
+     - 5475.0580
+     - 5661.1181
    * - f_c4_v200_mhz
-     - 5939.1535
-     - 5934.3475
-     - 6083.8896
-     - 5793.6216
-     - 5935.6228
+     - 5939.1555
+     - 5934.3468
+     - 6083.8892
+     - 5793.6206
+     - 5935.6270
    * - f_c4_v1000_mhz
-     - 5600.6775
-     - 5626.6460
-     - 5739.1194
+     - 5600.6774
+     - 5626.6459
+     - 5739.1193
      - 5440.5834
      - 5629.8904
    * - f_c5_v200_mhz
-     - 5905.4530
-     - 5900.6497
-     - 6051.2444
-     - 5754.3625
-     - 5901.0020
+     - 5905.4556
+     - 5900.6484
+     - 6051.2445
+     - 5754.3604
+     - 5901.0069
    * - f_c5_v1000_mhz
      - 5570.5813
-     - 5596.2927
-     - 5710.6572
-     - 5406.5109
+     - 5596.2926
+     - 5710.6571
+     - 5406.5107
      - 5598.7613
    * - f_c6_v200_mhz
-     - 5872.5415
-     - 5868.4801
-     - 6020.4038
-     - 5716.4039
-     - 5867.7415
+     - 5872.5449
+     - 5868.4788
+     - 6020.4034
+     - 5716.4028
+     - 5867.7457
    * - f_c6_v1000_mhz
      - 5541.4176
      - 5567.1499
-     - 5683.6463
-     - 5373.5366
-     - 5568.7285
+     - 5683.6462
+     - 5373.5364
+     - 5568.7284
    * - f_c7_v200_mhz
-     - 5840.2776
-     - 5836.5280
-     - 5989.9952
-     - 5679.1153
-     - 5834.7520
+     - 5840.2791
+     - 5836.5269
+     - 5989.9957
+     - 5679.1142
+     - 5834.7583
    * - f_c7_v1000_mhz
      - 5512.5337
-     - 5538.0453
+     - 5538.0452
      - 5657.0253
      - 5340.8885
-     - 5538.7542
+     - 5538.7541
    * - swing_c0_v200_mvpp
-     - 1691.76
+     - 1691.75
      - 1409.87
-     - 1311.13
+     - 1311.12
      - 1493.72
      - 1526.38
    * - swing_c0_v1000_mvpp
@@ -500,7 +500,7 @@ Bench tuning
      - 1412.39
    * - swing_c1_v200_mvpp
      - 1722.02
-     - 1431.46
+     - 1431.47
      - 1334.05
      - 1518.05
      - 1555.14
@@ -518,7 +518,7 @@ Bench tuning
      - 1575.55
    * - swing_c2_v1000_mvpp
      - 1659.24
-     - 1340.40
+     - 1340.41
      - 1247.49
      - 1404.61
      - 1464.08
@@ -545,7 +545,7 @@ Bench tuning
      - 1376.89
      - 1264.73
      - 1443.91
-     - 1513.39
+     - 1513.40
    * - swing_c5_v200_mvpp
      - 1791.83
      - 1490.16
@@ -559,7 +559,7 @@ Bench tuning
      - 1463.96
      - 1538.07
    * - swing_c6_v200_mvpp
-     - 1806.40
+     - 1806.39
      - 1501.86
      - 1372.22
      - 1607.94
@@ -568,10 +568,10 @@ Bench tuning
      - 1754.14
      - 1410.22
      - 1276.87
-     - 1481.98
+     - 1481.99
      - 1559.96
    * - swing_c7_v200_mvpp
-     - 1821.15
+     - 1821.14
      - 1514.15
      - 1377.11
      - 1624.90
@@ -583,29 +583,29 @@ Bench tuning
      - 1501.45
      - 1583.59
    * - settle_drift_mhz
-     - 9.6422
-     - 9.1049
-     - 3.6045
-     - 7.2344
-     - 9.3157
+     - 9.6405
+     - 9.1061
+     - 3.6040
+     - 7.2354
+     - 9.3115
    * - bracket_mhz
-     - 210.5285
-     - 186.9547
+     - 210.5301
+     - 186.9548
      - 67.9747
-     - 87.5779
-     - 186.2458
+     - 87.5764
+     - 186.2459
    * - band_margin_mhz
      - 94.4693
-     - 67.9878
+     - 67.9879
      - 67.9747
-     - 87.5779
-     - 63.8818
+     - 87.5764
+     - 63.8819
    * - overlap_mhz
-     - 298.8600
-     - 269.3780
-     - 306.3489
-     - 305.5787
-     - 266.0235
+     - 298.8615
+     - 269.3770
+     - 306.3495
+     - 305.5777
+     - 266.0299
    * - swing_mvpp
      - 1605.24
      - 1301.19
@@ -619,11 +619,11 @@ Bench tuning
      - 9.3117
      - 12.4574
    * - feed_ripple_mv
-     - 5.153
-     - 4.407
-     - 5.489
-     - 5.211
-     - 4.315
+     - 5.154
+     - 4.405
+     - 5.494
+     - 5.220
+     - 4.312
    * - stress_buf_ds_n_v
      - 1.0815
      - 0.9293
@@ -836,7 +836,7 @@ Bench startup
      - fast_wcs
      - fast_hot_logic_low
    * - f_res_c0_v200_mhz
-     - 6279.7964
+     - 6279.7963
      - 6193.0863
      - 6316.8958
      - 6082.9033
@@ -980,7 +980,7 @@ Bench startup
      - 4.5066
      - 3.8059
    * - f_res_c3_v200_mhz
-     - 6170.6192
+     - 6170.6193
      - 6085.9515
      - 6206.1598
      - 5951.8681
@@ -1091,7 +1091,7 @@ Bench startup
      - 5750.3104
      - 5714.0615
      - 5861.4836
-     - 5525.6095
+     - 5525.6094
      - 5716.3854
    * - margin_c5_v400
      - 6.1061
@@ -1100,10 +1100,10 @@ Bench startup
      - 4.8527
      - 4.0634
    * - f_res_c5_v600_mhz
-     - 5647.0405
+     - 5647.0404
      - 5653.3309
      - 5721.3905
-     - 5420.8746
+     - 5420.8747
      - 5655.5860
    * - margin_c5_v600
      - 5.8910
@@ -1175,19 +1175,19 @@ Bench startup
      - 6036.3749
      - 5954.2852
      - 6070.8745
-     - 5792.5181
+     - 5792.5180
      - 5956.5433
    * - margin_c7_v200
      - 6.9750
      - 4.4779
      - 4.2989
-     - 5.5241
+     - 5.5242
      - 4.5808
    * - f_res_c7_v400_mhz
      - 5694.8764
      - 5658.4397
      - 5803.4094
-     - 5460.2190
+     - 5460.2189
      - 5660.3624
    * - margin_c7_v400
      - 6.2367
@@ -1199,7 +1199,7 @@ Bench startup
      - 5594.4538
      - 5599.3578
      - 5667.2928
-     - 5358.9788
+     - 5358.9787
      - 5601.2180
    * - margin_c7_v600
      - 6.0235
@@ -1217,7 +1217,7 @@ Bench startup
      - 5.9897
      - 3.9558
      - 3.7338
-     - 4.7215
+     - 4.7216
      - 4.0385
    * - margin
      - 5.4735
@@ -1239,23 +1239,23 @@ Bench powerdown
      - fast_wcs
      - fast_hot_logic_low
    * - idd_c0_ua
-     - 0.0122
-     - 0.3650
-     - 0.0182
-     - 0.0122
-     - 0.4016
+     - 0.0125
+     - 0.3655
+     - 0.0187
+     - 0.0125
+     - 0.4027
    * - idd_c7_ua
-     - 0.0518
-     - 0.3811
-     - 0.0194
-     - 0.0518
-     - 0.4832
+     - 0.0521
+     - 0.3816
+     - 0.0199
+     - 0.0520
+     - 0.4843
    * - idd_ua
-     - 0.0518
-     - 0.3811
-     - 0.0194
-     - 0.0518
-     - 0.4832
+     - 0.0521
+     - 0.3816
+     - 0.0199
+     - 0.0520
+     - 0.4843
 
 Bench wakeup
 ------------
@@ -1273,8 +1273,8 @@ Bench wakeup
      - 420.031
      - 420.020
    * - final_freq_mhz
-     - 6031.8446
-     - 6026.3444
+     - 6031.8474
+     - 6026.3456
    * - final_amp_mv
      - 752.75
      - 681.40
@@ -1288,11 +1288,11 @@ Bench wakeup
      - 0.0705
      - 0.4165
    * - tailbias_dip_mv
-     - 144.701
-     - 143.575
+     - 144.696
+     - 143.573
    * - tailbias_ripple_mvpp
      - 7.751
      - 7.369
    * - freq_error_200ns_mhz
      - 0.0456
-     - 0.0627
+     - 0.0626

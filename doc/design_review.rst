@@ -308,7 +308,7 @@ and 54 to 56) with the search. Each of those stays open on the pending list.
    * - 42
      - The phase-noise estimate was -80.8 dBc/Hz at 1 MHz: 116 nV/rtHz on TAILBIAS from the PTAT loop, passed by the 40 ns filter that the wake-up needed.
      - serious
-     - The quiet tail bias (see the note "Quiet tail bias"): a 16 kHz filter on a node that only cap_cmim and a buffer's input load, a matched buffer to the tail, and a two-phase precharge while bias_fast is high. TAILBIAS carries 6.2 nV/rtHz at tt, and the estimate is -103.85 to -104.26 dBc/Hz over the corners.
+     - The quiet tail bias (see the note "Quiet tail bias"): a 16 kHz filter on a node that only cap_cmim and a buffer's input load, a matched buffer to the tail, and a two-phase precharge while bias_fast is high. TAILBIAS carries 6.2 nV/rtHz at tt, and the estimate is -103.85 to -104.25 dBc/Hz over the corners.
      - Row phase_noise_target (``model``), the stretch row phase_noise, and ``make tone`` for the dynamic conversion, within 0.4 dB of the static one at Vtune 0.2, 0.6 and 1.0 V (note "Quiet tail bias").
    * - 43
      - The model misses pushing, temperature, the top of the tuning range and the wake-up's TAILBIAS dip.

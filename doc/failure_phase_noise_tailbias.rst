@@ -43,7 +43,7 @@ opens, and a single OTA follower moves TAILBIAS by 44 to 77 mV/V with VDD.
 
 TAILBIAS now carries 6.2 nV/rtHz at 1 MHz at tt (5.0 to 7.9 nV/rtHz over the
 corners), and its FM path fell by 25 dB. The estimate is
--104.26, -104.02, -103.85 and -104.12 dBc/Hz at tt, slow_cold, slow_hot and
-fast_hot (``make check`` of commit 062a80c), so the stretch row and the
+-104.25, -104.03, -103.85 and -104.12 dBc/Hz at tt, slow_cold, slow_hot and
+fast_hot (clean-clone ``.ci/run`` of commit eb5b1ac), so the stretch row and the
 project's row phase_noise_target are met, 0.7 to 1.2 dB short of the aim of
 -105.

@@ -41,4 +41,5 @@ give the same powered-down point and the same figures of the deck (0.29 nA,
 under the trapezoidal rule is 0.086 with either solver, and KLU as the other
 transient decks. Under Gear's rule the residual is 0.002 and the gate time
 constant reads 17.5 ns at slow_cold. The bound of 0.1 on the fit was not
-changed. RERUN_SENTENCE
+changed. The clean-clone ``.ci/run`` of commit eb5b1ac passed at every
+corner, with the gate time constant 17.5 ns at slow_cold.

@@ -120,12 +120,15 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/vco.toml`` on the extracted
-core, within ``.ci/run`` on a clean clone of commit c43fac4. The phase noise
+core, within ``.ci/run`` on a clean clone of commit eb5b1ac. The phase noise
 is the estimate at 1 MHz, at Vtune 0.2 V, which is the worst of 0.2, 0.6 and
 1.0 V at every corner. The wake-up is code 0 at Vtune 0.3 V behind a 4 kOhm
-VTUNE source (note "Wake-up points"). ``make check`` of commit 062a80c printed
-the same figures, but ran the wake-up at code 0 and 0.2 V (124.6 ns at
-slow_cold).
+VTUNE source (note "Wake-up points"). ``make check`` of commit 062a80c, before
+the wake-up moved to 0.3 V and before the clamps of the design review's case
+62, gave the phase noise within 0.01 dB, the bias's start-up within 0.02 ns
+and its release within 0.005 mV of these; it ran the wake-up at 0.2 V (124.6
+ns at slow_cold), and the bias's current after power-down was 3.2 to 4.6 %,
+which the clamps raise.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +142,15 @@ slow_cold).
      - fast_hot
    * - phase noise at 1 MHz (dBc/Hz)
      - at most -100
-     - -104.26
-     - -104.02
+     - -104.25
+     - -104.03
      - -103.85
      - -104.12
    * - TAILBIAS's FM path (dBc/Hz)
      -
      - -106.34
-     - -106.24
-     - -108.26
+     - -106.25
+     - -108.25
      - -106.69
    * - TAILBIAS noise at 1 MHz (nV/rtHz)
      -
@@ -158,19 +161,19 @@ slow_cold).
    * - settled conversion of TAILBIAS at 0.2 V (MHz/mV)
      -
      - -1.098
-     - -1.374
+     - -1.372
      - -0.776
      - -0.832
    * - en_core to settled output (ns)
      - at most 200
      - 95.8
-     - 125.9
+     - 125.6
      - 116.0
      - 92.3
    * - ready after the output settled (ns)
      - at least 0
      - 153.7
-     - 123.5
+     - 123.9
      - 133.3
      - 157.3
    * - TAILBIAS within 0.5 % after en_bias (ns)
@@ -182,15 +185,15 @@ slow_cold).
    * - TAILBIAS's move after bias_fast falls (mV)
      - at most 0.2
      - 0.047
-     - 0.044
-     - 0.024
-     - 0.031
+     - 0.043
+     - 0.020
+     - 0.032
    * - bias current over 100 ns after en_bias falls (% of running)
      - at most 10
-     - 3.4
-     - 4.6
-     - 4.5
-     - 3.2
+     - 4.0
+     - 5.0
+     - 4.8
+     - 3.8
    * - start-up margin
      - at least 2.5
      - 3.93
@@ -213,7 +216,7 @@ slow_cold).
 Code 7 at Vtune 1.0 V settled in 103.4 and 106.8 ns at slow_cold and
 slow_hot, with ready 146.1 and 142.5 ns later. The supply power at tt is
 9.39 mW (aim 9.5 mW), 0.47 mW over the first release's 8.92 mW. Powered down,
-the supply draws 0.477 uA at fast_hot, and 0.483 uA with the logic pins driven
+the supply draws 0.478 uA at fast_hot, and 0.484 uA with the logic pins driven
 from 1.08 V under VDD 1.32 V (``signoff/vco_crossings.toml``); the first
 release drew 0.331 uA from VDD-level pins, and the design review measured
 3.97 uA from 1.08 V ones. The estimate stays 0.7 to 1.2 dB short of the

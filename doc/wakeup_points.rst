@@ -89,4 +89,7 @@ Choice
   at 0.2 and 0.3 V (up to 114.4 ns at slow_hot), still under code 0 at 0.3 V.
 
 The sweep runs outside CI. The rows' figures at the chosen points are in the
-README's results, from the sign-off run.
+README's results, from the sign-off run. The clamps that the design review's
+case 62 added to the bias after the sweep moved code 0 at 0.3 V at slow_cold
+from 125.9 to 125.6 ns and left code 7 at 1.0 V unchanged (clean-clone
+``.ci/run`` of commit eb5b1ac).

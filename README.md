@@ -50,7 +50,7 @@ Three parts of the circuit depart from the words of the specification. None ease
 
 ## Results
 
-Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `.ci/run` on a clean clone of commit c43fac4 with an empty HOME, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS, with every row met, the stretch row too. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the first release's run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps, 10 ns tuning transients and the unfiltered bias; it is empty for rows that did not exist then. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture and drives the logic pins from vdd_logic. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
+Every figure in the Extracted column comes from one run of `signoff run signoff/vco.toml`, within `.ci/run` on a clean clone of commit eb5b1ac with an empty HOME, in which every bench simulates the extracted core (Magic's capacitance, with the wiring estimate beside the line). The verdict of that run is SIGNOFF PASS, with every row met, the stretch row too. Each figure is the worst over the corners that its row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The Where column gives the corner of the worst value. The Schematic column is the first release's run on the schematic before the core was drawn (commit 7c356b2), which still had the fixed cap, 60 fF band caps, 10 ns tuning transients and the unfiltered bias; it is empty for rows that did not exist then. Every bench that runs the oscillator feeds VDD through a 1 nH, 0.5 ohm package fixture and drives the logic pins from vdd_logic. The datasheet (`doc/datasheet.md`) gives every figure at every corner.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
@@ -61,13 +61,13 @@ Every figure in the Extracted column comes from one run of `signoff run signoff/
 | output_swing into the mixer load | at least 400 mVpp | 1063 mVpp | slow_hot | 1087 mVpp | met |
 | startup_margin | at least 2 | 3.03 | slow_hot | 3.01 | met |
 | supply_pushing, 1.14 to 1.26 V | at most 100 MHz/V | 43.0 MHz/V | tt | 52.4 MHz/V | met |
-| wakeup_time, code 0 at 0.3 V | at most 200 ns | 125.9 ns | slow_cold | | met |
-| ready_after_settle, code 0 at 0.3 V | at least 0 ns | 123.5 ns | slow_cold | | met |
-| powerdown_current | at most 1 uA | 0.477 uA | fast_hot | 0.332 uA | met |
+| wakeup_time, code 0 at 0.3 V | at most 200 ns | 125.6 ns | slow_cold | | met |
+| ready_after_settle, code 0 at 0.3 V | at least 0 ns | 123.9 ns | slow_cold | | met |
+| powerdown_current | at most 1 uA | 0.478 uA | fast_hot | 0.332 uA | met |
 | supply_power | at most 12 mW | 9.39 mW | tt | 8.90 mW | met |
 | band_coverage_mismatch, 6 samples | at least 0 MHz | 99.2 MHz | tt | 96.9 MHz | met |
-| startup_margin_mismatch, 30 samples | at least 2 | 3.68 | tt | 3.89 | met |
-| model_agreement: model against transistors at held-out points | at most 1 % | 0.315 % | fast_hot | | met |
+| startup_margin_mismatch, 30 samples | at least 2 | 3.70 | tt | 3.89 | met |
+| model_agreement: model against transistors at held-out points | at most 1 % | 0.314 % | fast_hot | | met |
 | sequencer_bench: failures of the testbench around the model | at most 0 | 0 | Icarus | | met |
 | sequencer_reset: unknown outputs after reset | at most 0 | 0 | Icarus | | met |
 | flow_route: routing violations of the sequencer | at most 0 | 0 | OpenROAD | | met |
@@ -75,7 +75,7 @@ Every figure in the Extracted column comes from one run of `signoff run signoff/
 | flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.146 ns | OpenROAD | | met |
 | phase_noise (stretch), an estimate | at most -100 dBc/Hz | -103.9 dBc/Hz | slow_hot | | met |
 
-The wake-up rows run code 0 at Vtune 0.3 V, where a sweep over code and Vtune settles slowest (`doc/wakeup_points.rst`); the first release ran code 0 at 0.6 V and code 7 at 1.0 V in one run (129.5 and 120.1 ns at slow_cold). `make check` of commit 062a80c, before the sweep moved the point, printed every other figure here to the last digit and 124.6 and 124.8 ns at slow_cold for code 0 at 0.2 V. The project's own rows in the same run hold the wake-up at the band's bottom, the swing window, the supply feed, the code step, the bias's start-up, release, power-down and damping, and the aims for pushing, phase noise and the model.
+The wake-up rows run code 0 at Vtune 0.3 V, where a sweep over code and Vtune settles slowest (`doc/wakeup_points.rst`); the first release ran code 0 at 0.6 V and code 7 at 1.0 V in one run (129.5 and 120.1 ns at slow_cold). `make check` of commit 062a80c, before the sweep moved the point and before the clamps of the design review's case 62, gave 124.6 and 124.8 ns at slow_cold for code 0 at 0.2 V. The project's own rows in the same run hold the wake-up at the band's bottom, the swing window, the supply feed, the code step, the bias's start-up, release, power-down and damping, and the aims for pushing, phase noise and the model.
 
 | Row | Limit | Extracted | Where | Schematic | Status |
 |---|---|---|---|---|---|
@@ -85,11 +85,11 @@ The wake-up rows run code 0 at Vtune 0.3 V, where a sweep over code and Vtune se
 | switch_node_floor: lowest band-switch node | at least -0.2 V | 0.043 V | slow_cold | 0.005 V | met |
 | bias_start: TAILBIAS within 0.5 % after en_bias | at most 125 ns | 117.8 ns | slow_cold | 117.6 ns | met |
 | bias_release: largest move of TAILBIAS after bias_fast falls | at most 0.2 mV | 0.047 mV | tt | | met |
-| bias_powerdown: the bias's mean current over 100 ns after en_bias falls | at most 10 % of running | 4.6 % | slow_cold | | met |
+| bias_powerdown: the bias's mean current over 100 ns after en_bias falls | at most 10 % of running | 5.0 % | slow_cold | | met |
 | bias_loop_damping: overshoot of the PTAT loop's step response | at most 20 % | 4.8 % | slow_cold | 4.3 % | met |
 | code_step_floor: switch nodes 30 ns after a code step from 7 to 0 | at least -0.2 V | -0.021 V | slow_cold | -0.125 V | met |
 | code_step_stress: peak device voltage from the code step on | at most 1.5 V | 1.225 V | fast_hot | | met |
-| feed_ripple: 2f ripple at the feed | at most 20 mV | 5.8 mV | slow_cold | 7.8 mV | met |
+| feed_ripple: 2f ripple at the feed | at most 20 mV | 5.9 mV | slow_cold | 7.8 mV | met |
 | pushing_target | at most 75 MHz/V | 43.0 MHz/V | tt | 52.4 MHz/V | met |
 | pushing_split: points without a conversion gain | at most 0 | 0 | | 0 | met |
 | startup_target at slow_hot | at least 2.5 | 3.03 | slow_hot | 3.01 | met |
@@ -97,11 +97,11 @@ The wake-up rows run code 0 at Vtune 0.3 V, where a sweep over code and Vtune se
 | phase_noise_target: the stretch figure at every corner | at most -100 dBc/Hz | -103.9 dBc/Hz | slow_hot | | met |
 | model_agreement_target at tt | at most 0.5 % | 0.184 % | tt | | met |
 
-The phase-noise estimate at 1 MHz is -104.3, -104.0, -103.9 and -104.1 dBc/Hz at tt, slow_cold, slow_hot and fast_hot, worst at Vtune 0.2 V everywhere, against -80.8 in the first release. The tail's bias is filtered at 16 kHz behind a buffer (`doc/quiet_bias.rst`), and TAILBIAS's FM path is now -106.3 dBc/Hz at tt, still the largest; the design's aim of -105 is missed by 0.7 to 1.2 dB. The fill marker that the kit's extraction cannot take and the other open items stand in `signoff/pending`. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 336 to 374 MHz of tuning per code.
+The phase-noise estimate at 1 MHz is -104.25, -104.03, -103.85 and -104.12 dBc/Hz at tt, slow_cold, slow_hot and fast_hot, worst at Vtune 0.2 V everywhere, against -80.8 in the first release. The tail's bias is filtered at 16 kHz behind a buffer (`doc/quiet_bias.rst`), and TAILBIAS's FM path is now -106.3 dBc/Hz at tt, still the largest; the design's aim of -105 is missed by 0.7 to 1.2 dB. The fill marker that the kit's extraction cannot take and the other open items stand in `signoff/pending`. At tt the line alone gives 1.198 nH, Q = 10.08, Rp = 444 ohm and 44.1 degrees at 5.8 GHz (`signoff sim signoff/vco.toml line --corner tt`). At tt the extracted codes span 5.49 to 6.10 GHz, with 336 to 374 MHz of tuning per code.
 
-The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench, the stress over four mismatch samples at fast_cold and the powered-down current with the logic supply 0.24 V under VDD CI runs on the extracted core. In the same run the peak device stress was 1.386 V at fast_cold and 1.409 V over the mismatch samples, the top of the range (code 0, Vtune 0.2 V) 5969.8 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5657.0 MHz at slow_bcs, so the band keeps 68 to 95 MHz at its ends there, and the powered-down current with the bits and enables at 1.08 V under VDD 1.32 V was 0.483 uA (fast_hot_logic_low). `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 63.9 MHz (fast_hot_logic_low) and bracketed by at least 68.0 MHz (slow_bcs), but for supply_power, which the specification states at tt alone: 12.46 mW at fast_hot_logic_low (1.32 V, 85 C), as at fast_hot.
+The crossings that the specification's ranges allow (fast_cold, fast and hot at 1.08 V, slow MOS with bcs passives, fast MOS with wcs passives, and the logic supply 10 % away from VDD) are held by `signoff/vco_crossings.toml`, whose rows on the short `stress` bench, the stress over four mismatch samples at fast_cold and the powered-down current with the logic supply 0.24 V under VDD CI runs on the extracted core. In the same run the peak device stress was 1.386 V at fast_cold and 1.409 V over the mismatch samples, the top of the range (code 0, Vtune 0.2 V) 5969.8 MHz at fast_wcs and its bottom (code 7, Vtune 1.0 V) 5657.0 MHz at slow_bcs, so the band keeps 68 to 95 MHz at its ends there, and the powered-down current with the bits and enables at 1.08 V under VDD 1.32 V was 0.484 uA (fast_hot_logic_low). `make crossings` runs the full benches there on the extracted core and writes `doc/crossings.rst`. In its last run every row held at every crossing, with the band covered by at least 63.9 MHz (fast_hot_logic_low) and bracketed by at least 68.0 MHz (slow_bcs), but for supply_power, which the specification states at tt alone: 12.46 mW at fast_hot_logic_low (1.32 V, 85 C), as at fast_hot.
 
-Two more planted circuit faults go with the bias. With the reference unit's gate left on at power-down the supply draws 51.4 uA at fast_hot, which row powerdown_current catches. With the headers and clamps driven from the thick-oxide input stage again, the bias draws 313 to 357 % of its running current over the 100 ns after en_bias falls, which row bias_powerdown catches.
+Two more planted circuit faults go with the bias. With the reference unit's gate left on at power-down the supply draws 51.4 uA at fast_hot, which row powerdown_current catches. With the headers and clamps driven from the thick-oxide input stage again, the bias draws 314 to 357 % of its running current over the 100 ns after en_bias falls, which row bias_powerdown catches.
 
 ### Model, sequencer and flow
 
@@ -132,7 +132,7 @@ make model-params  # copies the model's fitted parameters of the last signoff ru
 make figures    # the datasheet's plots from the last signoff run and the drawn core
 ```
 
-`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit c43fac4 with an empty HOME it passed in 26.9 minutes on this machine (8 cores), 183.0 CPU-minutes, with SIGNOFF PASS for all three configurations. In the first release a clean clone of commit 6062384, which changed no circuit or bench, took 29.4 minutes and 213.1 CPU-minutes where its predecessor took 26.0 and 187.2 with the same figures, so the time of one run can vary by about a tenth.
+`make line` prints the line's effective inductance, Q and electrical length at tt. `.ci/run` installs what the build uses and runs `make check` from a clean tree. On a clean clone of commit eb5b1ac with an empty HOME it passed in 27.6 minutes on this machine (8 cores), 187.7 CPU-minutes, with SIGNOFF PASS for all three configurations. In the first release a clean clone of commit 6062384, which changed no circuit or bench, took 29.4 minutes and 213.1 CPU-minutes where its predecessor took 26.0 and 187.2 with the same figures, so the time of one run can vary by about a tenth.
 
 ## CPU time
 
@@ -154,4 +154,4 @@ The times below are user CPU time of `signoff sim --samples 0 signoff/vco.toml B
 
 Magic writes every finger as a device of its own (379 MOS), and a tuning transient on that netlist ran about ten times slower than on the schematic. The benches therefore simulate the same netlist with identical fingers merged into one device with m (66 MOS), which `layout/merge.py` writes. The start-up bench at tt prints the same resonances and margins, to the last digit, on both netlists (`signoff sim --samples 0 signoff/vco.toml startup --corner tt`, with and without the configuration's `extracted` key).
 
-The wake-up runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. The model's transients also run at 4 ps, with that error taken out of each frequency by the rule's own formula: at tt its corrected reads sit 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and the bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a corner. The tuning and codestep benches keep a 2 ps step, because they give the band's absolute figures and peak voltages. Every oscillating transient deck uses the KLU solver, which took about a fifth off each and gave the same frequencies; the noise decks keep Sparse 1.3, and the quiet-state deck takes Gear's rule. Every operating point goes to gmin stepping at once (`noopiter`), which found the same points in a third of the time. The second release's quiet bias made every transient slower, by its two OTAs, and added the `release` bench and the wake-up's second point; the wake-up's move from two wake-ups in d_cosim to one with fixed edges paid for them. `make check` of commit 062a80c took 26.8 minutes on 8 cores and 182.9 CPU-minutes, and the clean-clone `.ci/run` of commit c43fac4 26.9 minutes and 183.0 CPU-minutes.
+The wake-up runs at a 4 ps step. By the trapezoidal rule's error (design review, case 13) that reads its frequencies about 10 MHz low, alike during settling and at the end. The model's transients also run at 4 ps, with that error taken out of each frequency by the rule's own formula: at tt its corrected reads sit 0.4 to 1.4 MHz under 2 ps reads corrected the same way, and the bench takes 643 s at tt, where at 2 ps it took 1068 to 1125 s a corner. The tuning and codestep benches keep a 2 ps step, because they give the band's absolute figures and peak voltages. Every oscillating transient deck uses the KLU solver, which took about a fifth off each and gave the same frequencies; the noise decks keep Sparse 1.3, and the quiet-state deck takes Gear's rule. Every operating point goes to gmin stepping at once (`noopiter`), which found the same points in a third of the time. The second release's quiet bias made every transient slower, by its two OTAs, and added the `release` bench and the wake-up's second point; the wake-up's move from two wake-ups in d_cosim to one with fixed edges paid for them. `make check` of commit 062a80c took 26.8 minutes on 8 cores and 182.9 CPU-minutes, the clean-clone `.ci/run` of commit c43fac4 26.9 minutes and 183.0 CPU-minutes, and that of commit eb5b1ac, with two more clamps in the bias, 27.6 minutes and 187.7 CPU-minutes.

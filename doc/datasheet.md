@@ -4,7 +4,7 @@ tayline-vco is a 5.8 GHz LC VCO hard macro on IHP SG13G2, the transmitter and LO
 
 Every figure below names its source:
 
-- **extracted**: transistors, with the drawn core as Magic extracts it (capacitance) and the layout script's wiring estimate beside the line. These come from `.ci/run` on a clean clone of commit c43fac4, whose sign-off run is `signoff run signoff/vco.toml` (SIGNOFF PASS, every row met, the stretch row too); `make check` of commit 062a80c printed the same figures but for the wake-up, whose point moved after it.
+- **extracted**: transistors, with the drawn core as Magic extracts it (capacitance) and the layout script's wiring estimate beside the line. These come from `.ci/run` on a clean clone of commit eb5b1ac, whose sign-off run is `signoff run signoff/vco.toml` (SIGNOFF PASS, every row met, the stretch row too).
 - **model**: the real-number model, fitted at each corner by the model bench of the same run.
 - **logic**: Icarus Verilog and the stock OpenROAD flow, in the same run.
 - **estimate**: a hand estimate or a noise estimate, labelled as such where it stands.
@@ -28,7 +28,7 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_
 
 The logic pins are driven from the chip's logic supply, vdd_logic. Every bench drives them so, and the runs cover vdd_logic from 1.08 V with VDD at 1.32 V to 1.32 V with VDD at 1.08 V. Each pin that reaches a PMOS gate enters the bias block through an inverter with a thick-oxide PMOS, which stays off with its input 0.24 V under VDD, and the band code reaches the core at VDD level. EN_BUF and EN_CORE also drive NMOS gates in the buffer and the core, whose drive follows the logic level.
 
-VTUNE's source must be at most 4 kOhm. As the tank rings up at wake-up the varactors' mean charge moves, and VTUNE recovers through its source. At slow_cold, code 0, Vtune 0.6 V, the output settled 98, 109 and 127 ns after en_core behind 1, 4 and 6 kOhm (single wake-ups of the earlier bias, run while designing, whose outputs were not kept). The wake-up bench drives VTUNE through 4 kOhm, and at its point, code 0 at Vtune 0.3 V, the output settled 125.9 ns after en_core at slow_cold.
+VTUNE's source must be at most 4 kOhm. As the tank rings up at wake-up the varactors' mean charge moves, and VTUNE recovers through its source. At slow_cold, code 0, Vtune 0.6 V, the output settled 98, 109 and 127 ns after en_core behind 1, 4 and 6 kOhm (single wake-ups of the earlier bias, run while designing, whose outputs were not kept). The wake-up bench drives VTUNE through 4 kOhm, and at its point, code 0 at Vtune 0.3 V, the output settled 125.6 ns after en_core at slow_cold.
 
 ## Frequency and tuning (extracted)
 
@@ -53,9 +53,9 @@ The curves are the model's, drawn from each corner's fitted parameters. The dots
 | start-up margin, core over tank loss | at least 2 | 3.93 | 4.55 | 3.03 | 3.70 |
 | peak thin-oxide device voltage (V) | at most 1.5 (own row) | 1.320 | 1.325 | 1.297 | 1.315 |
 | lowest band-switch node (V) | at least -0.2 (own row) | 0.054 | 0.043 | 0.111 | 0.068 |
-| 2f ripple at the supply feed (mV peak) | at most 20 (own row) | 4.9 | 5.8 | 4.8 | 4.3 |
+| 2f ripple at the supply feed (mV peak) | at most 20 (own row) | 4.9 | 5.9 | 4.8 | 4.3 |
 
-The start-up margin is the least over every code at Vtune 0.2, 0.4, 0.6 and 1.0 V. Over 30 mismatch samples at tt it was at least 3.68. The core alone gives 9.03 mS of negative differential conductance at slow_hot (code 7, Vtune 1.0 V, `signoff/vco_core.toml`). The peak device voltage at fast_cold, the crossing with the largest swing, was 1.386 V, and 1.409 V over four mismatch samples there.
+The start-up margin is the least over every code at Vtune 0.2, 0.4, 0.6 and 1.0 V. Over 30 mismatch samples at tt it was at least 3.70. The core alone gives 9.03 mS of negative differential conductance at slow_hot (code 7, Vtune 1.0 V, `signoff/vco_core.toml`). The peak device voltage at fast_cold, the crossing with the largest swing, was 1.386 V, and 1.409 V over four mismatch samples there.
 
 ## Power
 
@@ -63,12 +63,12 @@ The start-up margin is the least over every code at Vtune 0.2, 0.4, 0.6 and 1.0 
 |---|---|---|---|---|
 | supply power while oscillating | at most 12 mW | 9.39 mW | tt | extracted |
 | supply power while oscillating, largest over codes and Vtune ends | | 12.41 mW | fast_hot | extracted |
-| supply current powered down, sequencer excluded | at most 1 uA | 0.477 uA | fast_hot | extracted |
-| the same, logic pins from 1.08 V under VDD 1.32 V | | 0.483 uA | fast_hot | extracted, `signoff/vco_crossings.toml` |
+| supply current powered down, sequencer excluded | at most 1 uA | 0.478 uA | fast_hot | extracted |
+| the same, logic pins from 1.08 V under VDD 1.32 V | | 0.484 uA | fast_hot | extracted, `signoff/vco_crossings.toml` |
 | supply current, bias alone | | 0.61 mA | tt | model bench, extracted |
 | supply current, bias and buffer | | 3.73 mA | tt | model bench, extracted |
 
-The specification states the 12 mW limit at tt, 1.2 V and 27 C. At fast_hot, 1.32 V, the largest point draws 12.41 mW, 0.6 mW more than in the first release, from the bias's two OTAs. Powered down (every enable low), the bias opens its reference branch at the top, clamps TAILBIAS to 0 V and turns its OTAs' headers off, so the tail, the buffer sinks, the OTAs and the PTAT loop carry no current. A VDD-level inverter drives the headers, and over the 100 ns after en_bias falls the bias draws 3.2 to 4.6 % of its running current (own row bias_powerdown, at most 10 %).
+The specification states the 12 mW limit at tt, 1.2 V and 27 C. At fast_hot, 1.32 V, the largest point draws 12.41 mW, 0.6 mW more than in the first release, from the bias's two OTAs. Powered down (every enable low), the bias opens its reference branch at the top, clamps TAILBIAS to 0 V and turns its OTAs' headers off, so the tail, the buffer sinks, the OTAs and the PTAT loop carry no current. A VDD-level inverter drives the headers, and over the 100 ns after en_bias falls the bias draws 3.8 to 5.0 % of its running current (own row bias_powerdown, at most 10 %).
 
 ## Wake-up and sequencer
 
@@ -87,12 +87,12 @@ A wake that falls mid-sequence turns off what is on in reverse order, and a wake
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| en_core to within 1 dB and 1 MHz of final, code 0, Vtune 0.3 V (ns) | at most 200 | 95.8 | 125.9 | 116.0 | 92.3 | extracted |
-| ready after the output settled, code 0, Vtune 0.3 V (ns) | at least 0 | 153.7 | 123.5 | 133.3 | 157.3 | extracted |
+| en_core to within 1 dB and 1 MHz of final, code 0, Vtune 0.3 V (ns) | at most 200 | 95.8 | 125.6 | 116.0 | 92.3 | extracted |
+| ready after the output settled, code 0, Vtune 0.3 V (ns) | at least 0 | 153.7 | 123.9 | 133.3 | 157.3 | extracted |
 | en_core to within 1 dB and 1 MHz of final, code 7, Vtune 1.0 V (ns) | at most 200 (own row) | | 103.4 | 106.8 | | extracted |
 | ready after the output settled, code 7, Vtune 1.0 V (ns) | at least 0 (own row) | | 146.1 | 142.5 | | extracted |
 | TAILBIAS within 0.5 % after en_bias (ns) | at most 125 (own row) | 105.9 | 117.8 | 113.0 | 96.4 | extracted |
-| TAILBIAS's move after bias_fast falls (mV) | at most 0.2 (own row) | 0.047 | 0.044 | 0.024 | 0.031 | extracted |
+| TAILBIAS's move after bias_fast falls (mV) | at most 0.2 (own row) | 0.047 | 0.043 | 0.020 | 0.032 | extracted |
 | en_core to settled output (ns) | | 55.9 | 53.9 | 49.9 | 61.9 | model |
 
 The wake-up bench runs one wake-up a run, with the sequencer's edges at the counts of `rtl/vco_sequencer.sv` (a test holds the two equal) through the kit's buffer extracted from its layout, VTUNE behind 4 kOhm and a kick of at most 1 mV. It runs code 0 at Vtune 0.3 V, the slowest point of a sweep over code and Vtune (`doc/wakeup_points.rst`), at every corner, and code 7 at Vtune 1.0 V at slow_cold and slow_hot. The model settles sooner than the transistors because it leaves out the millivolt kicks on TAILBIAS at en_core and the varactors' slow gates. Ready still follows the model's settling by about 190 ns.
@@ -103,7 +103,7 @@ The wake-up bench runs one wake-up a run, with the sequencer's edges at the coun
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| model against transistors at held-out points (%) | at most 1 | 0.184 | 0.178 | 0.197 | 0.315 |
+| model against transistors at held-out points (%) | at most 1 | 0.184 | 0.178 | 0.197 | 0.314 |
 | fit residual at the calibration points (%) | | 0.115 | 0.084 | 0.065 | 0.206 |
 
 The held-out points are Vtune 0.3, 0.5, 0.7 and 0.9 V at codes 0, 3, 4 and 7, and code 4 at 0.3 and 0.9 V with VDD 1.14 and 1.26 V. The model's equations, parameters and limits are in `doc/model.rst`, and its parameter files for the four corners in `model/params/`.
@@ -115,7 +115,7 @@ The stretch row asks for -100 dBc/Hz at 1 MHz, and the project's row phase_noise
 | Contribution at 1 MHz, code 4, Vtune 0.2 V (dBc/Hz) | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Leeson, tank loss, pair and tail (estimate) | -116.7 | -118.2 | -114.4 | -115.7 |
-| TAILBIAS noise through the tail (FM) | -106.3 | -106.2 | -108.3 | -106.7 |
+| TAILBIAS noise through the tail (FM) | -106.3 | -106.3 | -108.3 | -106.7 |
 | gate returns through Kv (FM) | -111.0 | -112.8 | -109.2 | -109.3 |
 | VOFF and VON string and bank returns (FM) | -115.2 | -111.1 | -110.1 | -117.1 |
 | tail's own low-frequency noise (FM) | -119.3 | -118.8 | -120.6 | -120.7 |
