@@ -455,3 +455,8 @@ and the figures of the documents against the runs that made them.
      - minor
      - The note states what the sweep shows and what it does not separate.
      - Note "Wake-up points".
+   * - 65
+     - The datasheet kept switch nodes above -0.2 V through a code step; row code_step_floor reads from 30 ns after it, and the nodes dip below first.
+     - minor
+     - The sentence now states the 30 ns and the dip.
+     - Row code_step_floor.
