@@ -456,7 +456,7 @@ and the figures of the documents against the runs that made them.
      - The note states what the sweep shows and what it does not separate.
      - Note "Wake-up points".
    * - 65
-     - The datasheet kept switch nodes above -0.2 V through a code step; row code_step_floor reads from 30 ns after it, and the nodes dip below first.
+     - Found later: the datasheet said a code step keeps switch nodes above -0.2 V; row code_step_floor reads only from 30 ns on, and they dip below first.
      - minor
-     - The sentence now states the 30 ns and the dip.
-     - Row code_step_floor.
+     - The datasheet states both.
+     - Row code_step_floor; none for the dip.

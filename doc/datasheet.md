@@ -149,6 +149,6 @@ The core was drawn with zero DRC errors in the kit's deck and LVS matched. Every
 ## Conditions of use
 
 - Keep metal fill off the core. The core carries no fill marker, because the kit's extraction drops the tank's coupling capacitance under the nofill layers, so fill over it would add capacitance that no run has seen (listed in `signoff/pending`).
-- The band code must be static while the chip relies on the frequency. After a step from code 7 to 0 while running, every band-switch node is back above -0.2 V within 30 ns (own row, read from 30 ns after the step, -0.021 V at slow_cold). For part of those 30 ns the nodes of the units that open are below -0.2 V, which forward-biases the switch junctions: they start at the on level, VON, with the tank's swing coupled in through their 38 fF caps, until the 100 kOhm returns pull them up to VOFF. No row bounds that dip. Every thin-oxide device stays under 1.5 V from the step on (own row, 1.225 V at fast_hot).
+- The band code must be static while the chip relies on the frequency. After a step from code 7 to 0 while running, every band-switch node is back above -0.2 V within 30 ns (own row, -0.021 V at slow_cold). For part of those 30 ns the nodes of the switches that open are below -0.2 V, which forward-biases their junctions, and no row holds that dip. Every thin-oxide device stays under 1.5 V from the step on (own row, 1.225 V at fast_hot).
 - Drive the enables from the sequencer, or keep its order and counts.
 - Drive VTUNE from a source of at most 4 kOhm, and the logic pins from a supply within 0.24 V of VDD, the range that was run.
